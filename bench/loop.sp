@@ -1,0 +1,125 @@
+* RINDA loop bench: loop gain of rinda_buf, broken between vo and inn (the slice ties
+* them with a wire), by Middlebrook's double injection (voltage and current injection at
+* the same point, two .ac runs) with
+*   Tv = -v(vo)/v(x)  (voltage injection, v(x) - v(vo) = Vz),
+*   Ti = i_y/i_x      (current injection; i_y into the vo side, i_x into the inn side),
+*   T  = (Tv*Ti - 1)/(Tv + Ti + 2).
+* Two buffers in the deck, each with its own rinda_bias (en high) so their probes do not
+* couple through shared bias lines:
+*   X1: out_a closed into a panel column, out_b open onto a panel column;
+*   X2: both switches open, each output on a panel column.
+* Input: the held input, 2.25 V (mid-code) from a source through 10 kohm onto 0.5 pF
+* (the sample capacitor's size; the bench's source impedance stands in for the open
+* sample gate's DAC side). Panel columns and these bench passives are ideal (outside
+* the IP). Figures: pm_deg (worst of the two), pm_closed_deg, pm_open_deg, ugf_mhz
+* (closed), ugf_open_mhz, dc_gain_db (closed). A missing crossing prints pm = -999.
+.include $ROOT/bench/panel.spice
+
+Vdda vdda 0 {vdd}
+Ven en 0 {vdd}
+Venb enb 0 0
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vin src 0 2.25
+
+* ---- case 1: out_a closed into the panel ----
+XB1 en enb vdda 0 vbn1 vbp1 rinda_bias
+Rs1 src inp1 10k
+Ch1 inp1 0 0.5p
+X1 inp1 x1 vo1 hi lo lo hi en enb vbn1 vbp1 vdda 0 oa1 ob1 rinda_buf
+Vz1 x1 vo1 dc 0 ac 1
+Iz1 0 x1 dc 0 ac 0
+XPa1 oa1 fa1 panel
+XPb1 ob1 fb1 panel
+
+* ---- case 2: both switches open ----
+XB2 en enb vdda 0 vbn2 vbp2 rinda_bias
+Rs2 src inp2 10k
+Ch2 inp2 0 0.5p
+X2 inp2 x2 vo2 lo hi lo hi en enb vbn2 vbp2 vdda 0 oa2 ob2 rinda_buf
+Vz2 x2 vo2 dc 0 ac 1
+Iz2 0 x2 dc 0 ac 0
+XPa2 oa2 fa2 panel
+XPb2 ob2 fb2 panel
+
+.control
+set num_threads=1
+save v(x1) v(vo1) i(Vz1) v(x2) v(vo2) i(Vz2)
+* run 1: voltage injection
+ac dec 40 10 1g
+* run 2: current injection
+alter Vz1 acmag=0
+alter Vz2 acmag=0
+alter Iz1 acmag=1
+alter Iz2 acmag=1
+ac dec 40 10 1g
+setplot ac2
+let tv1 = -ac1.v(vo1)/ac1.v(x1)
+let iy1 = ac2.i(Vz1)
+let ti1 = iy1/(1 - iy1)
+let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+let tv2 = -ac1.v(vo2)/ac1.v(x2)
+let iy2 = ac2.i(Vz2)
+let ti2 = iy2/(1 - iy2)
+let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+let f = real(frequency)
+let m1 = mag(t1)
+let m2 = mag(t2)
+let p1 = 180/pi*cph(t1)
+let p2 = 180/pi*cph(t2)
+let npts = length(f)
+* walk the points: the first fall of |T| through 1 gives the unity-gain frequency;
+* phase margin = 180 + phase there (phase unwrapped by cph), the worst over every fall
+* of |T| through 1 (a resonance can cross again); no crossing: -999
+let pmc = -999
+let ugc = 0
+let pmo = -999
+let ugo = 0
+let k = 1
+while k < npts
+  if (m1[k-1] >= 1) and (m1[k] < 1)
+    let fr = (m1[k-1] - 1)/(m1[k-1] - m1[k])
+    let pmx = 180 + p1[k-1] + fr*(p1[k] - p1[k-1])
+    if ugc = 0
+      let ugc = f[k-1] + fr*(f[k] - f[k-1])
+      let pmc = pmx
+    end
+    if pmx < pmc
+      let pmc = pmx
+    end
+  end
+  if (m2[k-1] >= 1) and (m2[k] < 1)
+    let fr = (m2[k-1] - 1)/(m2[k-1] - m2[k])
+    let pmx = 180 + p2[k-1] + fr*(p2[k] - p2[k-1])
+    if ugo = 0
+      let ugo = f[k-1] + fr*(f[k] - f[k-1])
+      let pmo = pmx
+    end
+    if pmx < pmo
+      let pmo = pmx
+    end
+  end
+  let k = k + 1
+end
+* a low-frequency loop gain below 1 means no loop: fail it
+if m1[0] < 10
+  let pmc = -999
+end
+if m2[0] < 10
+  let pmo = -999
+end
+let pmw = pmc
+if pmo < pmc
+  let pmw = pmo
+end
+let dcg = 20*log10(m1[0])
+let ugcm = ugc/1e6
+let ugom = ugo/1e6
+echo "pm_deg = $&pmw"
+echo "pm_closed_deg = $&pmc"
+echo "pm_open_deg = $&pmo"
+echo "ugf_mhz = $&ugcm"
+echo "ugf_open_mhz = $&ugom"
+echo "dc_gain_db = $&dcg"
+.endc
+.end

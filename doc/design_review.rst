@@ -1,0 +1,165 @@
+RINDA design review
+===================
+
+The plan (RINDA architecture) was reviewed before any circuit was designed; the findings
+and their fixes are in the RINDA design review (its table, R1 to R12). A second review
+of the plan (issue 4 of the tracker, cases S1 to S4 below) was read against this first
+circuit. This table carries each finding forward: its failing case, severity, the fix or
+the reason for none, and the test or run that covers it now. A run named here is a
+``signoff sim`` or ``signoff run`` of this project on the schematic (no layout is drawn
+yet), at the corner given; "pending" names what a later issue builds, and each such item
+stands in ``signoff/pending`` or in the closing list of the README.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The sub-string's current through the VH and VL selector stacks moves both ends of
+       the segment: code 1023 13 mV low at ss_cold, a +/-4 LSB sawtooth.
+     - blocks drive, gray_inl
+     - Current-fed sub-string (floating-resistor scheme): source into VH's end, sink at
+       VL's end, V_seg/R_b each from a replica string held at the references by two servo
+       amplifiers (second review S2), so the selectors carry only the mismatch current.
+     - ``dacdc`` bench (DC error at codes 0 15 16 511 512 1008 1023, mismatch current
+       ``di_ua``) at tt, ss_cold, ff_hot: DACDC_RESULT. gray_inl: pending (the model,
+       step 3).
+   * - R2
+     - String mismatch budget without the resistor head: 3 sigma 0.85 LSB at mid-string.
+     - blocks gray_inl
+     - Segments W 20 um, L 6.4 um (head and body), separate instances.
+     - Segment sizes in ``analog/rinda_dac.spice``; the 30-sample gray run and the segment
+       sigma print: pending (gray bench, step 3).
+   * - R3
+     - The DAC's settling is not one pole: ROM bus junctions make the sum of open-circuit
+       time constants 17 ns, residue 5 mV at ss_cold.
+     - costs drive margin
+     - Both ROMs pre-decoded in 2-bit groups (3-high and 2-high stacks).
+     - ``dacstep`` bench, residue_mv at tt, ss_cold, ff_hot and temperature -40 and
+       105 C: DACSTEP_RESIDUE.
+   * - R4
+     - Half-size dummies cannot cancel the pedestal where one device conducts (code 1023).
+     - costs drive margin
+     - Two-step opening in ``rinda_sh``: main gate, then a 1/10-size gate about 17 ns later
+       (RC delay), half-size dummies on the fine gate.
+     - ``dacstep`` pedestal_mv: DACSTEP_PEDESTAL; scratch runs of ``rinda_sh`` at codes
+       0, 512, 1023 over tt, ss_cold, ff_hot and ss/105 C/4.5 V: at most 1.46 mV (code
+       1023, ss/105 C/4.5 V), recorded in doc/notes.rst.
+   * - R5
+     - samp and sampb from one shifter's two sides: the pMOS dummy turns on before its
+       device turns off (+6 mV).
+     - blocks drive, uniformity
+     - ``rinda_sh`` takes one line (samp) and makes its own ordered VDDA drivers: both
+       mains off within one stage, fine gate 16 to 17 ns later, each dummy on 1.1 to
+       2.1 ns after its device (measured, all four corners of the scratch runs).
+     - ``chain`` bench (shifter-driven gate, 30 samples): uniformity CHAIN_RESULT. The
+       rinda_sh pedestal across 1.2-1.6 V inputs and at ss/-40 C/VDDD 1.62 V/VDDA 5.5 V:
+       pending.
+   * - R6
+     - 5 V switches are slowest hot, yet no locked corner is slow and hot.
+     - blocks drive at a crossing
+     - Switches sized at ss, 105 C, 4.5 V; ``dacstep`` with temperatures -40 and 105 C at
+       every corner.
+     - ``dacstep`` at ``--at temp=-40`` and ``temp=105``: DACSTEP_HOT. One slice drive run
+       at ss/105 C/4.5 V: pending (corners are closed in step 2).
+   * - R7
+     - The floating hold node couples to VDDA (8.8 fF on 0.465 pF, -34.4 dB) before the
+       buffer's own supply gain; a psrr deck with the gate closed hides it.
+     - blocks rejection
+     - The sample-gate drivers' pull-ups on a filtered rail (R_f 1.6 Mohm, C_f 10 pF); the
+       switch and dummy pMOS n-wells on VREFH, not VDDA (S3); the buffer's nMOS follower
+       drain bootstrapped (notes_buf). The ``psrr`` bench keeps the open gate, its
+       shifter, drivers and dummies, and sets the node's DC through a 1 Gohm tie.
+     - ``psrr`` at tt, ss_cold, ff_hot: PSRR_RESULT; hold_op_dev_mv and the 10 Gohm
+       change printed. The 100 kHz ripple transient at ff_hot: pending.
+   * - R8
+     - VDDA ramps with VREFH held: the VREFH switch's junction to an n-well on VDDA
+       forward biases; the string back-feeds VDDA.
+     - latch-up risk
+     - VREFH switch's n-well on VREFH; sample-gate wells on VREFH.
+     - ``startup`` ramp case: ramp_fwd_mv and ramp_vdda_sink_ua: STARTUP_RESULT.
+   * - R9
+     - CPU: the runs add to about 900 CPU-min against the 30 min aim.
+     - costs the CI aim
+     - chain <= 60 s a sample, other benches <= 3 min, slice timed at typical.
+     - ``.ci/run`` prints each run's ngspice time and the total (measure/cpu_report.py):
+       CPU_RESULT.
+   * - R10
+     - The drive figure from line 2 of P, P-bar only misses the rising slew to 4.196 V and
+       columns moving into a still buffer.
+     - blocks drive (coverage)
+     - Lines P, P-bar, P; drive and settle the worst of the 16 events of lines 2 and 3;
+       function from line 4; each event printed with its kind.
+     - ``measure/tests/test_settling.py::test_slice_only_rising_slew_column_misses``
+       (synthetic far ends where only the rising-slew column misses must fail); the
+       slice run prints every event's kind.
+   * - R11
+     - The drive budget took I x R at the typical string current.
+     - costs margin
+     - Every term at the corner where it peaks; VREFH switch <= 1 ohm at 105 C.
+     - ``dacdc`` at ff_hot and ss_cold, codes 0 and 1023, printing each term:
+       DACDC_TERMS.
+   * - R12
+     - The VH and VL buses are a second pole: a two-pole residue on mid-scale steps.
+     - costs margin
+     - Covered by R3's pre-decoding and the whole-tree budget.
+     - ``dacstep`` steps 256 <-> 768 at three corners and both temperature ends:
+       DACSTEP_MID.
+
+Second review of the plan (issue 4)
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - The opening output switch's charge shifts each odd column after the drive figure is
+       read at 2.5 us; the column then floats for the rest of the line.
+     - may block drive
+     - Half-size dummies on the column side of both output switches (rinda_buf); the drive
+       and function figures take, for each odd column, the worst of the 2.5 us reading and
+       its value at the line's end, after its switch opened.
+     - ``measure/tests/test_settling.py::test_slice_odd_column_pedestal_after_opening_counts``;
+       the ``slice`` run at tt: SLICE_RESULT. Scratch (notes_buf): pedestal at code 1023
+       at most 1.03 mV (ss/105 C/4.5 V).
+   * - S2
+     - A replica mirrored in series leaves too little headroom (28% low current); the
+       missing current flows through the selectors.
+     - may block gray_inl
+     - Servo amplifiers hold the replica string's ends at VREFH and VREFL and set the
+       source and sink gates (rinda_dac).
+     - ``dacdc`` DC error and ``di_ua``: DACDC_RESULT. The amplifiers' stability and start-up
+       entries: pending.
+   * - S3
+     - After power-up the filtered rail lags VDDA by tens of microseconds; wells on it
+       forward bias under a held DAC voltage.
+     - latch-up risk, wake
+     - The sample gate's switch and dummy pMOS n-wells moved from the filtered rail to
+       VREFH (no node they touch exceeds VREFH); the filtered rail now carries only the
+       drivers' pull-ups. A bypass switch ties the rail to VDDA while sampling.
+     - ``startup`` ramp: ramp_fwd_mv fell from 935 mV (wells on the rail) to 0 at tt. The
+       wake run at code 1023 with ``en`` rising as the ramp ends: pending.
+   * - S4
+     - The drivers' switching current pulls the filtered rail down (0.66 V estimated); a
+       held node above the rail then forward biases a well at 105 C.
+     - may block drive hot
+     - The bypass switch refreshes the rail in every sampling window; the switch wells are
+       on VREFH (S3), so the rail no longer reaches the hold node through a junction.
+     - Scratch run of ``rinda_sh`` at ss, 105 C, 4.5 V over 30 us of line-rate sampling
+       from an empty rail: the rail's lowest value 4.443 V (57 mV below VDDA), droop of a
+       held 4.196 V 0.15 mV over a hold (doc/notes.rst). A hold bench in the project:
+       pending.

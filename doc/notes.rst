@@ -1,0 +1,68 @@
+RINDA design notes
+==================
+
+Each design failure met while building the first cut of the slice, with its cause and
+fix, and what was run. The notes of the level shifter and sequencer, the buffer and the
+DAC follow as their own sections (``notes_seq.rst``, ``notes_buf.rst``, ``notes_dac.rst``,
+included below). All figures come from schematic simulations (no layout is drawn yet).
+
+Bias, sample-and-hold, slice and benches
+----------------------------------------
+
+1. **Bias current +66% at ff_hot, and its two lines 40% apart.** The first rinda_bias
+   was a beta multiplier (I = 2(1-1/sqrt K)^2/(k' W/L R^2)): its current goes as
+   1/(mu R^2), so hot (lower mu) and low resistors (ff_hot) raise it together; the
+   vbn line also differed from vbp through its mirror's Vds. Seen in ``bench/bias.sp``
+   (5.4 / 4.3 / 9.3 uA at tt / ss_cold / ff_hot) and in the buffer's class-AB current at
+   ff_hot (notes_buf). Fix: a threshold-referenced loop, I = Vgs(MA)/R_S, MA wide so
+   Vgs sits near threshold; threshold and poly resistance fall together with
+   temperature. Now 4.9 / 5.7 / 4.8 uA (vbn line) at tt / ss_cold / ff_hot and 4.4 /
+   6.3 uA at ss/105 C and ff/-40 C (``bias`` bench, ``--at temp=``).
+2. **A bias-resistor length with no model bin.** A 5 V pMOS of W = 1 um and L = 40 um
+   stopped ngspice ("could not find a valid modelname"). Cause: the kit's bins at the
+   W = 1 um edge. Fix: the start-up inverter's weak pull-up is two L = 20 um devices in
+   series.
+3. **The start-up kick stayed on.** With a weak pull-up of one L = 20 um device and a
+   W = 2 um sense device, the start-up inverter's output sat part-way up and its
+   pull-down kept injecting current (the bias current did not fall with R). Fix: two
+   series pull-ups and a W = 8 um sense device; the kick node sits at 14 mV when running.
+4. **Sample-gate wells forward biased by 0.9 V during a VDDA ramp.** With the switch and
+   dummy pMOS n-wells on the filtered rail, the rail lags VDDA by its 16 us time constant
+   while the DAC (references held) drives dac_out, so dac_out and hold stood 0.89 to
+   0.94 V above their well (``startup`` bench, tt; second plan review, case 3). Fix:
+   those n-wells on VREFH, above any voltage the DAC can give; the filtered rail keeps
+   only the drivers' pull-ups. ramp_fwd_mv is now 0.
+5. **The filtered rail's own droop.** A 1.6 Mohm rail feeding the drivers would sag by
+   their switching charge (second plan review, case 4). Fix: a bypass pMOS gated with
+   the main pMOS ties the rail to VDDA while sampling. Scratch run at ss, 105 C, 4.5 V,
+   line-rate sampling for 30 us from an empty rail: lowest rail 4.443 V (57 mV under
+   VDDA) once sampling runs, droop of a held 4.196 V 0.15 mV over a hold.
+6. **Sample-gate dummy size.** A pMOS dummy of W = 1.2 um instead of 0.8 um turned the
+   code-1023 pedestal from +0.87 mV to -3.2 mV at tt (the dummy's gate overlap swings the
+   whole VDDA). Kept at half size (0.8 um); pedestal over tt, ss_cold, ff_hot and
+   ss/105 C/4.5 V at codes 0, 512, 1023: -0.01 to +1.46 mV (worst: 1023, ss/105 C/4.5 V),
+   against the 1.5 mV budget.
+7. **Dummies turned on too soon.** One inverter after its device, each dummy came on
+   0.3 to 0.45 ns after its device turned off, against the 1 ns of the plan. Fix: three
+   stages of L = 3 um inverters: 1.1 to 2.1 ns over the corners run.
+8. **Spiky probe currents.** The current of a 0 V source in series with a bench mirror
+   showed nanosecond spikes of up to 18 times its value at time-step changes, which the
+   5%-band settling measure took for unsettled current (t_bias 2.4 us while the gate
+   voltages were still to 20 uV). Fix: the benches read the drain current of a device
+   (``@m...[id]``), not a source current.
+9. **The chain bench sampled an unsettled DAC.** Sampling 1 us after enable read 9.6 mV
+   high at tt (the DAC's compensation loop settles more slowly). The slice gives the DAC
+   at least the 2 us of ARM before the first line. Fix: the chain bench samples at 3 us.
+10. **The first slice run read a wrong line 4.** The co-simulation's compiled pattern and
+    the post script's case file disagreed on line 4 (function error 3.8 V). Fix: the
+    wrapper reads the same case file (``tests/cases/slice_lines.txt``) as the post script.
+11. **The slice bench's wake was the best case.** The first wrapper loaded a line as
+    soon as READY rose. Fix: a free-running line timer from reset, and ``en`` at 1.49 us
+    so that READY comes one clock after a load: the first line waits a whole line, the
+    worst wake of the plan.
+
+.. include:: notes_seq.rst
+
+.. include:: notes_buf.rst
+
+.. include:: notes_dac.rst

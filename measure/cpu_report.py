@@ -1,0 +1,62 @@
+"""Time of every ngspice run of a sign-off run, from the runs' own logs.
+
+Each RINDA deck ends with `rusage all`, so its log (run.log in its run folder) carries
+ngspice's 'Total elapsed time (seconds) = X'. Each run is one ngspice process on one
+thread (set num_threads=1), so this is the run's time on one core; this ngspice build
+prints no separate CPU-time line. Prints one line a run, a total a bench, and the grand
+total in CPU-minutes (design review R9: at most 240 CPU-minutes in CI). A run folder whose
+log lacks the line is an error (exit 1): the time of a run that did not finish is unknown,
+not zero.
+"""
+import os
+import re
+import sys
+
+PAT = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def run_time(log_text):
+    """Seconds of the last 'Total elapsed time' line of a log, or None."""
+    found = PAT.findall(log_text)
+    return float(found[-1]) if found else None
+
+
+def collect(top):
+    """[(relative run folder, seconds or None)] for every run.log below `top`."""
+    out = []
+    for dirpath, _, files in sorted(os.walk(top)):
+        if "run.log" in files:
+            with open(os.path.join(dirpath, "run.log"), errors="replace") as f:
+                out.append((os.path.relpath(dirpath, top), run_time(f.read())))
+    return out
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: cpu_report.py BUILD_FOLDER", file=sys.stderr)
+        return 2
+    runs = collect(argv[0])
+    if not runs:
+        print(f"cpu_report: no run.log below {argv[0]}", file=sys.stderr)
+        return 1
+    bad = 0
+    per_bench = {}
+    for rel, sec in runs:
+        parts = rel.split(os.sep)
+        bench = parts[1] if len(parts) > 1 and parts[0] == "spec" else parts[0]
+        if sec is None:
+            print(f"{rel}: no time line (the run did not finish)")
+            bad += 1
+            continue
+        print(f"{rel}: {sec:.1f} s")
+        per_bench[bench] = per_bench.get(bench, 0.0) + sec
+    for bench, sec in sorted(per_bench.items()):
+        print(f"bench {bench}: {sec/60:.2f} CPU-min")
+    total = sum(per_bench.values())
+    print(f"total ngspice time: {total/60:.2f} CPU-min over {len(runs) - bad} runs")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,10 @@
+#!/bin/bash
+# Builds and runs the self-checking Icarus bench of rinda_seq (tb/tb_rinda_seq.sv).
+# Output: build/tb/ (not committed). Exit code non-zero when a check fails.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$root/build/tb"
+lines=$(realpath "${LINES_FILE:-$root/tests/cases/slice_lines.txt}")
+iverilog -g2012 -Wall -s tb_rinda_seq -P "tb_rinda_seq.CASE_FILE=\"$lines\"" -o "$root/build/tb/tb_rinda_seq.vvp" "$root/tb/tb_rinda_seq.sv" "$root/tb/rinda_seq_cosim.sv" "$root/rtl/rinda_seq.sv"
+vvp -n "$root/build/tb/tb_rinda_seq.vvp" | tee "$root/build/tb/tb_rinda_seq.log"
+grep -qE '^[0-9]+ passed, 0 failed$' "$root/build/tb/tb_rinda_seq.log"
