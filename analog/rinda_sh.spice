@@ -5,7 +5,7 @@
 * Opening order when samp falls (all before the next code reaches dac_out, 25 ns later):
 *   1. main nMOS and pMOS off (one inverter stage of skew, well under 1 ns);
 *      their charge drains back into the DAC through the still-closed fine gate
-*   2. fine gate (1/10 size) off >= 10 ns later (RC delay on res_high_po and MIM)
+*   2. fine gate (1/5 size) off >= 10 ns later (RC delay on res_high_po and MIM)
 *   3. each half-size dummy of the fine gate on >= 1 ns after its device is off
 *      (three inverter stages after that device's gate).
 * Filtered rail vf: the pull-ups of every driver whose output sits at the high rail
@@ -28,12 +28,14 @@ XCh hold vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * (R x C_H about 1 ns of the DAC path's 6.5 ns sum of time constants)
 XMn  dac_out gmn hold vss  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMp  dac_out gmp hold vrefh   sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* --- fine gate: 1/10 of the main gate; its pedestal is about a tenth, cancelled by dummies
-XMfn dac_out gfn hold vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMfp dac_out gfp hold vrefh   sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* --- half-size dummies of the fine gate, source and drain on the hold node
-XMdn hold gdn hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMdp hold gdp hold vrefh  sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* --- fine gate: 1/5 of the main gate (the plan's 1/10 left a third of the main gate's charge
+* on the node at 3.2 V, ss/105 C: its R_on x C_H was about the 17 ns it waits); its own
+* pedestal is about a fifth, cancelled by half-size dummies
+XMfn dac_out gfn hold vss  sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMfp dac_out gfp hold vrefh   sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* --- half-size dummies of the fine gate (W 0.8 and 1.6), source and drain on the hold node
+XMdn hold gdn hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMdp hold gdp hold vrefh  sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 *
 * --- filtered rail: R_f = four 430 um segments of 0.35 um res_high_po (about 1.6 Mohm),
 * C_f = 70 x 70 um cap_mim_m3_1 (about 10 pF): corner about 10 kHz
@@ -59,7 +61,7 @@ XI3p gmp samp vf vf   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 *
 * --- fine-gate delay: samp through R_d (about 100 kohm, 0.35 x 108 um res_high_po) into
 * C_d (10 x 10 um MIM, about 0.2 pF): about 14 ns to half swing at tt, >= 10 ns at ff_hot
-XRd  samp sd vss sky130_fd_pr__res_high_po w=0.35 l=108
+XRd  samp sd vss sky130_fd_pr__res_high_po w=0.35 l=130
 XCd  sd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * f1 = inverse of the slow sd (long-L pull-down limits crow-bar current)
 XI4n f1 sd vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -121,5 +121,6 @@ echo "pm_open_deg = $&pmo"
 echo "ugf_mhz = $&ugcm"
 echo "ugf_open_mhz = $&ugom"
 echo "dc_gain_db = $&dcg"
+rusage all
 .endc
 .end

@@ -66,5 +66,6 @@ let dn = d_obf * 1e9
 echo "d_in_outb_fall_ns = $&dn"
 let dn = d_obr * 1e9
 echo "d_in_outb_rise_ns = $&dn"
+rusage all
 .endc
 .end

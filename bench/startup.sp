@@ -12,8 +12,9 @@ RINDA startup bench: bias start-up after enable and after a VDDA ramp
 *                       sample-gate pMOS diffusions (hold and dac_out side) against their
 *                       n-well on VREFH, and columns 1 and 8 against VDDA (output-switch
 *                       pMOS n-wells)
-*   ramp_vdda_sink_ua   largest current flowing into the VDDA source from 0.1 us on (a path
-*                       from VREFH into VDDA shows here; 0 or less is none)
+*   ramp_vdda_sink_ua   largest 100 ns average of the current flowing into the VDDA source,
+*                       0.1-16 us (a path from VREFH into VDDA shows here; 0 or less is
+*                       none)
 .include $ROOT/analog/rinda_slice.spice
 .include $ROOT/bench/static_ctl.spice
 .include $ROOT/bench/panel.spice
@@ -98,14 +99,28 @@ if c2 gt fw_all
   let fw_all = c2
 end
 let fwd = 1e3*fw_all
-* current into the VDDA source after the first 100 ns (the enables' edges at 10 ns
-* couple a nanosecond-long displacement current into VDDA, which is no path)
-let ws = (time ge 0.1u) and (time le 16u)
-let sink = 1e6*vecmax(ws * i(vdda))
 echo "t_start_us = $&ts"
 echo "t_start_ramp_us = $&ts_ramp"
 echo "t_start_en_us = $&ts_en"
 echo "ramp_fwd_mv = $&fwd"
+* current into the VDDA source, averaged over each 100 ns from 0.1 us to 16 us: a path
+* from VREFH into VDDA is a lasting current and shows in the averages, while the enables'
+* edges at 10 ns (displacement current) and the integrator's point-to-point ringing of a
+* few uA on the shifters' supply current (seen while VDDA is still 0) do not
+* (the VDDA current on a uniform 5 ns grid, then the mean of each 20 points: 100 ns)
+linearize i(vdda)
+let iv = i(vdda)
+let n = length(iv)
+let m = n - 20
+let acc = iv[0,m-1]
+let k = 1
+while k lt 20
+  let acc = acc + iv[k,m-1+k]
+  let k = k + 1
+end
+let avg100 = acc/20
+* windows starting from 0.1 us (index 20) to those ending by 16 us (index 3180)
+let sink = 1e6*vecmax(avg100[20,3180])
 echo "ramp_vdda_sink_ua = $&sink"
 rusage all
 .endc

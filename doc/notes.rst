@@ -41,7 +41,8 @@ Bias, sample-and-hold, slice and benches
    code-1023 pedestal from +0.87 mV to -3.2 mV at tt (the dummy's gate overlap swings the
    whole VDDA). Kept at half size (0.8 um); pedestal over tt, ss_cold, ff_hot and
    ss/105 C/4.5 V at codes 0, 512, 1023: -0.01 to +1.46 mV (worst: 1023, ss/105 C/4.5 V),
-   against the 1.5 mV budget.
+   against the 1.5 mV budget, with the DAC stood in by 2 kohm (the real DAC's output
+   gives more: item 12).
 7. **Dummies turned on too soon.** One inverter after its device, each dummy came on
    0.3 to 0.45 ns after its device turned off, against the 1 ns of the plan. Fix: three
    stages of L = 3 um inverters: 1.1 to 2.1 ns over the corners run.
@@ -60,6 +61,16 @@ Bias, sample-and-hold, slice and benches
     soon as READY rose. Fix: a free-running line timer from reset, and ``en`` at 1.49 us
     so that READY comes one clock after a load: the first line waits a whole line, the
     worst wake of the plan.
+12. **Sample-gate pedestal 2.8 mV at code 768 (tt, 105 C) in the dacstep bench.** With
+    the plan's 1/10-size fine gate, its on-resistance times C_H (about 15 to 20 ns at
+    3.2 V, hot) was as long as the 17 ns it waits after the main gate, so about a third of
+    the main gate's charge stayed on the node. Fix: fine gate 1/5 size (nMOS W 1.6, pMOS
+    W 3.2) with half-size dummies, and its delay 17 -> 19.4 ns (R_d 108 -> 130 um); the
+    last dummy is on by 22.6 to 23.9 ns after samp falls (scratch, ss/-40 C, ss/105 C,
+    ff/105 C, tt), before the next code reaches dac_out (25 ns plus the shifter and
+    driver delays). dacstep pedestal_mv, worst over its codes: tt 0.86 / 1.46 mV (-40 /
+    105 C), ff_hot 1.17 / 1.35, ss_cold 1.13 / 1.94: the slow-hot crossing still misses
+    the 1.5 mV budget (listed in signoff/pending).
 
 .. include:: notes_seq.rst
 

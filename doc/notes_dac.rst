@@ -1,8 +1,8 @@
 rinda_dac: design notes (first cut)
 ===================================
 
-What it is (``analog/rinda_dac.spice``, 476 MOSFETs, 64 + 16 + 256 res_high_po, three
-cap_mim_m3_1 per servo side). References: RINDA architecture, Blocks and ports
+What it is (``analog/rinda_dac.spice``, 488 MOSFETs, 64 + 16 + 256 res_high_po, three
+cap_mim_m3_1 per servo side, one on the VDDA-ramp well). References: RINDA architecture, Blocks and ports
 (rinda_dac) and Budgets (Drive, DAC settling, Gray levels, Power, Sleep); RINDA design
 review R1, R2, R3, R6, R8, R11, R12.
 
@@ -27,6 +27,11 @@ review R1, R2, R3, R6, R8, R11, R12.
   line, from d/db at VDDA.
 - ref_en low: switch open, A1/A2 outputs clamped to their off rails, OTA tails and the
   cascode-bias currents cut by series switches.
+- VDDA-ramp protection (failure 8): the VH-end output cascode Mcp and its bias stack sit in
+  a well nwh = max(VDDA, VREFH): Mws2 (VREFH -> nwh, gate VDDA) and Mws1 (VDDA -> nwh,
+  gate ck) with 2 pF MIM to VDDA; ck from a comparator (Mca diode on VDDA, Mcb source on
+  VREFH, W=20 L=2, one vbn unit each) is high while VREFH > VDDA; then Mvg pulls vcpo to
+  nwh (Mcp blocks vh), Mobe2 cuts the vcpo sink, and Mxc clamps xs to VDDA.
 
 Why servo amplifiers and not a plain mirror (second plan review, issue 4, case 2): a
 mirror in series with the replica has no headroom between VREFH and VDDA = 4.5 V. With
@@ -79,6 +84,51 @@ Design failures met, cause and fix
    tails (two units): 1.16 us at tt and ss_cold, 0.96 us at ff_hot (scratch enable
    transients, code 512), no ringing on p_top or gp after 1.3 us; the full-scale step
    residue is unchanged (0.04 mV at the slow-hot crossing).
+
+8. VDDA ramp with the references held (design review R8; second plan review, case 3):
+   bench/startup.sp read ramp_vdda_sink_ua = 2767 uA at tt (2897 ss_cold, 2713 ff_hot,
+   before). Cause, found with an ammeter per block in a scratch copy of the bench (all of
+   it in the DAC's VDDA pin): with VDDA at 0 the selector pMOS (gates at 0, wells on
+   VREFH) connect vh to the string, and the output cascode Mcp's drain (vh) was p+ in a
+   VDDA well: that junction fed 2.6 mA into VDDA; Mcp and Msrc's channels (gates at 0)
+   another 150 uA. Fix: a well nwh = max(VDDA, VREFH) for Mcp and its bias stack, and the
+   cascode held off while VDDA < VREFH. Three steps that failed on the way:
+   a. Plain cross-coupled well switch (Mws1 gated by VREFH): the ramp was clean, but at
+      VDDA = 4.5 V Mws1 has 0.3 V of gate drive; at ss_cold the DC operating point put nwh
+      at 3.7 V (VDDA's sources in nwh forward-biased by 0.8 V) and moved dacdc's ss_cold
+      codes by up to 0.3 mV.
+   b. Mws1 gated by vcpo (1.2 V below VDDA in operation): it turned on at VDDA = VREFH -
+      0.9 V and pulled nwh to VDDA below VREFH (Mws2's VREFH source forward-biased by
+      0.84-1.02 V, a VREFH -> nwh -> VDDA path hidden under the DAC's own 440 uA).
+   c. Comparator on Mws1's gate but the 10 uA vcpo sink left on during the ramp: Mvg
+      loaded nwh and it fell to 3.4 V at VDDA = 3.5-4 V (0.8 V forward bias). Cutting the
+      sink with an nMOS at the mirror's source degenerated it (ss_cold dacdc moved by
+      0.07 mV); a pMOS in its drain path (Mobe2) does not.
+   Final: comparator Mca/Mcb (W=20 L=2 pair sharing cg, one vbn unit each) gives ck,
+   high while VREFH > VDDA; ck gates Mws1 and the vcpo sink (Mobe2), ckb (ck inverted on
+   nwh) gates Mvg, which pulls vcpo to nwh so the cascode blocks vh; Mws2 (gate VDDA)
+   holds nwh at VREFH while VDDA is low; Mck (ref_enb) pulls ck low in sleep; Mxc (gate
+   VREFH, body VSS) clamps xs to VDDA while VDDA is low (xs floated 0.44 V above VDDA at
+   ss_cold without it); 2 pF MIM from nwh to VDDA. Figures under Runs.
+9. Whole-slice drive error at code 1023 (bench/slice.sp, line 2 even columns, worst at
+   ff_hot), suspected to be dac_out creeping up: not a creep of the DAC. Scratch copy of
+   signoff's ff_hot slice run (same cells, ngbehavior=hsa as signoff sets it) with
+   dac_out, vh, vl, nwh and the four hold nodes saved: dac_out is 4.19460 V whenever no
+   gate is closed, from 100 ns after the 0 -> 1023 step to the end of the line (flat within
+   10 uV); while a gate is closed it is 4.1994-4.1998 V (+4.3-4.9 mV) and the hold node
+   follows it (+0.6 mV); after the gate opens the hold node keeps rising while its
+   buffer's output slews up from 0.3 V, and ends at +14.1 / +19.0 / +30.3 / +44.9 mV
+   (columns 2, 4, 6, 8; the far ends read +12.8 / +17.7 / +28.9 / +43.6 mV). So about
+   5 mV is the DAC's output resistance at code 1023 (a few kohm) carrying the current the
+   slewing buffer input pushes back through the closed gate, and 9-40 mV arrives on the
+   isolated hold node from the buffer after the gate opens. DAC alone with four rinda_sh
+   (code 0 for 400 ns, then 1023 for 1 us, ff_hot, scratch, hsa): hold1 - dac_out =
+   +0.85 mV at the end (the pedestal); with one rinda_buf on hold1 (its outputs on two
+   panels): +14.9 mV, dac_out at the end identical in both runs (-1.592 mV from ideal);
+   while hold1's gate is closed dac_out is 4.19460 V without the buffer and 4.1995 V with
+   it (the +5 mV lift comes with the buffer).
+   No change made to the DAC for this (the cause is outside it, see Misses).
+
 
 Runs (what was run)
 -------------------
@@ -139,6 +189,50 @@ charge). Bench run time about 1.5-2.5 min a corner; the `at` temperatures -40/10
 the configuration's (signoff/rinda.toml), not set here. The `meas` lines also print
 to, vr, ve, he, which signoff lists as figures (harmless, untidy).
 
+Runs after failures 8 and 9 (signoff from /work/main with ``--out`` in the helper's
+run folder, ``-j 1``; "before" = the same signoff run folder re-run with the previous
+netlist swapped in, ngbehavior=hsa as signoff sets it):
+
+``startup`` (bench/startup.sp): ramp_vdda_sink_ua before / after: tt 2767 / 3.50,
+ss_cold 2897 / 5.42, ff_hot 2713 / 1.94 with the bench's first reading (the remainder is
+the level-shifter ringing before the ramp, see Misses; from 0.6 us on the largest
+current into VDDA is -2.4 to -2.6 uA, i.e. none, at all three); with the bench's
+100 ns average (17:01): 0.35 / 0.54 / 0.20 uA after. ramp_fwd_mv 7e-6 / 5e-6 / 2e-5 mV (unchanged).
+Scratch probes of the DAC's own junctions over 0-22 us: vh, vcpo, obm against nwh,
+VDDA and VREFH against nwh, xs against VDDA: at most 77 mV forward (tt, ss_cold,
+ff_hot); every other p+ node in a VDDA well at most 15 mV above VDDA over 0-16 us.
+t_start_us 0.32 / 0.27 / 0.37 us.
+
+``dacdc``: tt, ss_cold, ff_hot equal to the table above within 1.5 uV (e.g. ff_hot
+1.1412 1.3071 1.065 -0.2787 -0.4402 -1.8378 -1.5927 mV; sel_drop -0.207 / -0.140 /
+-0.317 mV, di_ua 0.194 / 0.155 / 0.257). The DC operating point has nwh = VDDA (4.499998
+V at ss_cold).
+
+``dacstep`` (each corner at -40 and 105 C, as signoff/rinda.toml sets): residue_mv /
+pedestal_mv / hold_err_mv, before -> after: tt -40 0.011/0.859/0.852 -> same;
+tt 105 0.030/1.464/1.455 -> 0.028/1.464/1.456; ss_cold -40 0.058/1.133/1.101 -> same;
+ss_cold 105 0.113/1.939/1.920 -> 0.112/1.939/1.921; ff_hot -40 0.018/1.167/1.176 ->
+0.017/1.167/1.176; ff_hot 105 0.058/1.350/1.292 -> 0.058/1.351/1.293. (rinda_sh changed
+since the table above; both columns use the same cells.)
+
+``slice`` ff_hot (after): drive 43.56 mV (line 2 columns 2/4/6/8: +12.78 / +17.65 /
++28.94 / +43.56 mV), function 16.24 mV, settle 2.55 us, wake 10.30 us. Line 1's odd
+columns at ff_hot: +2.06 / +3.78 / +7.01 / +8.88 mV. ``slice`` tt (after): drive 2.07 mV
+(line 2 columns 2/4/6/8: +0.56 / +0.60 / +0.96 / +2.07 mV), function 2.16 mV, settle
+1.07 us, wake 10.19 us. No "before" slice run with the same cells was made (the DAC
+change does not touch the operating point: dacdc and dacstep above are unchanged); the
+lead's earlier figures (ff_hot +22.7 ... +56.2 mV) came with earlier rinda_sh/rinda_buf.
+
+Pedestal split (dacstep deck, scratch: the DAC's output replaced by an ideal unity
+buffer of its own voltage, so rinda_sh sees a 0 ohm source), ped_s*_mv real / 0 ohm:
+ss_cold 105 C: code 1023 1.175 / -0.432, 0 -0.568 / 1.621, 16 -0.650 / 1.556, 512
+0.391 / 0.503, 256 -0.982 / 0.824, 768 1.939 / 0.220; tt 105 C: 1023 1.399 / -0.657,
+0 -0.302 / 2.426, 16 -0.398 / 2.368, 512 0.046 / 1.034, 256 -0.943 / 1.475, 768
+1.464 / 0.628. So at code 768 rinda_sh's own pedestal is 0.22-0.63 mV and the DAC's
+output resistance during the fine-gate opening adds +0.84 to +1.72 mV; at codes 0-256
+the DAC's share is negative (-1.8 to -2.7 mV) and rinda_sh's own is +0.8 to +2.4 mV:
+with a stiff source rinda_sh alone would miss the 1.5 mV budget at codes 0 and 16.
+
 Misses and open points
 ----------------------
 
@@ -151,15 +245,35 @@ Misses and open points
   (project row of design review R12 asks <= 0.5 mV on 256<->768; 16->512 has no stated
   limit, 0.2 mV would need a tau of about 6.5 ns against about 8 ns now). Full-scale
   steps settle to <= 0.04 mV at every corner run.
-- The VH-end source and its cascode have their n-wells on VDDA (they are fed from VDDA);
-  during a VDDA ramp with the references held, the VH selector can tie their drain to
-  VREFH above VDDA (design review R8). Not run (the startup bench is the lead's); a fix is
-  a well on max(VDDA, VREFH) or holding the VH selector open until VDDA is up.
+- VDDA ramp with the references held (failure 8): fixed for the startup bench's case
+  (enables high). With the enables low during the ramp (bias off) the comparator's
+  units are off; Mcb still holds ck high while VDDA < VREFH - 1 V, but between VREFH - 1 V
+  and VREFH Mck (on ref_enb) can pull ck low and tie nwh to VDDA below VREFH (Mws2's
+  VREFH source then forward-biased by up to about 1 V; vh sits at VREFL in sleep, so the
+  sub-string is not in that path). Not run; a sleep-state ramp case in bench/startup.sp
+  (the lead's) would show it.
+- Slice drive error at code 1023 (failure 9): the hold node rises 9-40 mV after its gate
+  opens while rinda_buf's input followers slew (their source nodes fpp/fnp run on 5-10
+  uA and are still far from their final level when the 76 ns sample ends, so their gate
+  charge moves onto the isolated 0.5 pF hold node), and the same buffer current lifts
+  dac_out by about 5 mV through the DAC's output resistance while the gate is closed.
+  Both are in rinda_buf / rinda_sh / the sample timing (the lead's); lowering the DAC's
+  output resistance would only take the 5 mV part.
+- ramp_vdda_sink_ua: with the bench's first reading (largest instantaneous current from
+  0.1 us) it read 1.9-5.4 uA after the fix, all of it a point-to-point (trapezoidal)
+  ringing of about +-3.5 uA in the level shifters' VDDA current while VDDA is still 0;
+  bench/startup.sp now averages over 100 ns (the lead's change, 17:01) and reads
+  0.35 / 0.54 / 0.20 uA (tt / ss_cold / ff_hot).
+- The enable edges at 16 us lift the nodes between the pMOS enable switches and their
+  vbp mirrors (cnx, onx, a2e) 0.26-0.32 V above VDDA for a few ns (the same before this
+  change; not a VDDA-ramp effect).
 - The servo loops' stability is shown only by the transients above (no ringing seen in
   the full-scale steps); a loop bench (.ac with a probe) is not written.
 - Mismatch (gray, chain) not run on this block yet.
-- dacstep pedestal_mv 2.1 mV at code 768 (tt, ss_cold, ff_hot), above the 1.5 mV budget
-  of the sample gate; to be split between rinda_sh and the DAC's output resistance.
+- dacstep pedestal_mv 1.94 mV at ss_cold, 105 C, code 768 (1.46 at tt, 105 C), over the
+  1.5 mV budget of the sample gate; split under Runs (about 0.2-0.6 mV rinda_sh's own at
+  that code, the rest the DAC's output resistance; at codes 0-16 the two have opposite
+  signs and rinda_sh's own is 1.6-2.4 mV).
 - The sleep figures of bench/dacdc.sp come from a DC operating point (the DAC holds no
   state); the bias runs from its own VDDA copy in that bench (see the report on
   rinda_bias's sleep state).
