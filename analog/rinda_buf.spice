@@ -29,9 +29,9 @@
 *    output-device gates are clamped to their off rails here. The output switches are
 *    opened by their own sel lines (the sequencer opens every switch before it lowers
 *    buf_en: RINDA architecture, Line schedule).
-* Currents at tt, 5 V (design values): followers 2 x 10 uA, pair tails 2 x 10 uA, summing
+* Currents at tt, 5 V (design values): followers 2 x 15 uA, pair tails 2 x 10 uA, summing
 * top sources 2 x 10 uA, class-AB lines 2 x 5 uA, cascode lines 2 x 2.5 uA, output
-* quiescent about 20 uA (replica W/L ratio): 79 uA measured at tt (doc/notes_buf.rst).
+* quiescent about 20 uA (replica W/L ratio): 87 uA measured at tt (doc/notes_buf.rst).
 * Power-down leaves the pair gates (follower sources) floating; their tails are off.
 * Junctions: ad = as = 0.29*W um^2, pd = ps = 2*(W + 0.29) um (0.29 um diffusion).
 .subckt rinda_buf inp inn vo sel_a sel_ab sel_b sel_bb en enb vbn vbp vdda vss out_a out_b
@@ -42,8 +42,8 @@
 * follower's source, which tracks the input: its Cgd is bootstrapped instead of coupling
 * VDDA onto the floating hold node (with the drain on VDDA it added about 0.5% of C_H,
 * half of the hold node's 1% budget; RINDA architecture, Budgets: Rejection).
-* Current per input: two source units (10 uA) into fp*; the nMOS follower takes one
-* sink unit (5 uA) of it, the pMOS follower the other 5 uA.
+* Current per input: three source units (15 uA) into fp*; the nMOS follower takes one
+* sink unit (5 uA) of it, the pMOS follower the other 10 uA.
 * nMOS followers: W=16 L=2 (Vgs about 1.3 V at 5 uA with body effect; 32 um2: their Vt
 * mismatch adds straight to the offset)
 XNFp fpp inp fnp vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -51,15 +51,22 @@ XNFn fpn inn fnn vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32
 * their sinks: one unit each (5 uA)
 XNSp fnp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNSn fnn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pMOS followers (drain at VSS, n-well on the source: no body effect): W=40 L=2, 80 um2
-* for matching
-XPFp vss inp fpp fpp sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPFn vss inn fpn fpn sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* their sources: two units each (10 uA, of which 5 uA go on to the nMOS follower)
+* pMOS followers (drain at VSS, n-well on the source: no body effect): W=20 L=1, 20 um2.
+* Their source fp* slews up only on its source current (the follower is cut off after an
+* upward input step); while it is cut off its whole gate-to-well capacitance couples fp*
+* into the floating hold node. W=40 L=2 (80 um2) was still slewing when the sample ended
+* and left +15 mV (ff_hot) to +31 mV (ss, 105 C, 4.5 V) on the hold node at code 1023
+* (doc/notes_buf.rst, item 8): a quarter of the area cuts both the coupling and the load.
+XPFp vss inp fpp fpp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPFn vss inn fpn fpn sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* their sources: three units each (15 uA, of which 5 uA go on to the nMOS follower): 10 uA
+* net to slew fp* up within the 75 ns sample at ss, 105 C, 4.5 V (two units left +18 mV)
 XPSp1 fpp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPSp2 fpp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPSp3 fpp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPSn1 fpn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPSn2 fpn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPSn3 fpn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---------------- nMOS input pair, fed by the pMOS followers ----------------
 * W=20 L=1: near weak inversion at 5 uA a side (high gm/I), area for offset

@@ -4,7 +4,9 @@
 * state, so an operating point that falls back to a transient still settles to the same
 * answer; each is checked for a sane output before it is used).
 * Prints: err_cC_mv (dac_out minus 0.3 + 3.9*C/1024 V) at codes 0 15 16 511 512 1008 1023,
-* dc_err_mv (worst |err|), and the drive budget's terms where they peak:
+* dc_err_mv (worst |err|), dc_own_err_mv (worst error against the DAC's own reference pins,
+* v(vrefl) + C/1024 (v(vrefh) - v(vrefl)), so without the bench's 2 ohm source drops but
+* with the VREFH switch's), and the drive budget's terms where they peak:
 *   ref_drop_mv   string current x 2 ohm (each reference source)
 *   sw_drop_mv    drop across the VREFH power-down switch
 *   di_ua         worst sub-string mismatch current: source, or sink plus its cascode's
@@ -70,6 +72,7 @@ Rdb9 db9s db9 1k
 set num_threads=1
 let vv = @vdda[dc]
 let worst = 0
+let worst_own = 0
 let didi = 0
 let seld = 0
 let bad = 0
@@ -99,6 +102,10 @@ if (vo < 0.2) | (vo > 4.3)
   let bad = 1
 end
 let err = (vo - (0.3 + 3.9*0/1024))*1000
+let eo = (vo - (v(vrefl) + 0/1024*(v(vrefh) - v(vrefl))))*1000
+if abs(eo) > worst_own
+  let worst_own = abs(eo)
+end
 echo "err_c0_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
@@ -147,6 +154,10 @@ if (vo < 0.2) | (vo > 4.3)
   let bad = 1
 end
 let err = (vo - (0.3 + 3.9*15/1024))*1000
+let eo = (vo - (v(vrefl) + 15/1024*(v(vrefh) - v(vrefl))))*1000
+if abs(eo) > worst_own
+  let worst_own = abs(eo)
+end
 echo "err_c15_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
@@ -195,6 +206,10 @@ if (vo < 0.2) | (vo > 4.3)
   let bad = 1
 end
 let err = (vo - (0.3 + 3.9*16/1024))*1000
+let eo = (vo - (v(vrefl) + 16/1024*(v(vrefh) - v(vrefl))))*1000
+if abs(eo) > worst_own
+  let worst_own = abs(eo)
+end
 echo "err_c16_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
@@ -243,6 +258,10 @@ if (vo < 0.2) | (vo > 4.3)
   let bad = 1
 end
 let err = (vo - (0.3 + 3.9*511/1024))*1000
+let eo = (vo - (v(vrefl) + 511/1024*(v(vrefh) - v(vrefl))))*1000
+if abs(eo) > worst_own
+  let worst_own = abs(eo)
+end
 echo "err_c511_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
@@ -291,6 +310,10 @@ if (vo < 0.2) | (vo > 4.3)
   let bad = 1
 end
 let err = (vo - (0.3 + 3.9*512/1024))*1000
+let eo = (vo - (v(vrefl) + 512/1024*(v(vrefh) - v(vrefl))))*1000
+if abs(eo) > worst_own
+  let worst_own = abs(eo)
+end
 echo "err_c512_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
@@ -339,6 +362,10 @@ if (vo < 0.2) | (vo > 4.3)
   let bad = 1
 end
 let err = (vo - (0.3 + 3.9*1008/1024))*1000
+let eo = (vo - (v(vrefl) + 1008/1024*(v(vrefh) - v(vrefl))))*1000
+if abs(eo) > worst_own
+  let worst_own = abs(eo)
+end
 echo "err_c1008_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
@@ -387,6 +414,10 @@ if (vo < 0.2) | (vo > 4.3)
   let bad = 1
 end
 let err = (vo - (0.3 + 3.9*1023/1024))*1000
+let eo = (vo - (v(vrefl) + 1023/1024*(v(vrefh) - v(vrefl))))*1000
+if abs(eo) > worst_own
+  let worst_own = abs(eo)
+end
 echo "err_c1023_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
@@ -419,6 +450,11 @@ if bad > 0
 else
   echo "dc_err_mv = $&worst"
 end
+if bad > 0
+  echo "dc_own_err_mv = 999"
+else
+  echo "dc_own_err_mv = $&worst_own"
+end
 echo "ref_drop_mv = $&rdrop"
 echo "sw_drop_mv = $&swd"
 echo "i_string_ua = $&istrua"
@@ -432,5 +468,6 @@ let isr = (abs(i(vrh)) + abs(i(vrl)))*1e6
 let isv = abs(i(vdda))*1e6
 echo "i_sleep_ref_ua = $&isr"
 echo "i_sleep_vdda_ua = $&isv"
+rusage all
 .endc
 .end

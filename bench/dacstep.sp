@@ -273,5 +273,6 @@ else
   echo "pedestal_mv = $&pw"
   echo "hold_err_mv = $&hw"
 end
+rusage all
 .endc
 .end

@@ -48,8 +48,10 @@ First review of the plan
    * - R4
      - Half-size dummies cannot cancel the pedestal where one device conducts (code 1023).
      - costs drive margin
-     - Two-step opening in ``rinda_sh``: main gate, then a 1/10-size gate about 17 ns later
-       (RC delay), half-size dummies on the fine gate.
+     - Two-step opening in ``rinda_sh``: main gate, then a fine gate about 19 ns later (RC
+       delay), half-size dummies on the fine gate. The fine gate is 1/5 of the main one, not
+       the plan's 1/10: at 1/10 its R_on x C_H at 3.2 V, hot, was as long as its wait, and
+       a third of the main gate's charge stayed (2.8 mV at code 768, tt, 105 C).
      - ``dacstep`` pedestal_mv: DACSTEP_PEDESTAL; scratch runs of ``rinda_sh`` at codes
        0, 512, 1023 over tt, ss_cold, ff_hot and ss/105 C/4.5 V: at most 1.46 mV (code
        1023, ss/105 C/4.5 V), recorded in doc/notes.rst.
@@ -58,8 +60,9 @@ First review of the plan
        device turns off (+6 mV).
      - blocks drive, uniformity
      - ``rinda_sh`` takes one line (samp) and makes its own ordered VDDA drivers: both
-       mains off within one stage, fine gate 16 to 17 ns later, each dummy on 1.1 to
-       2.1 ns after its device (measured, all four corners of the scratch runs).
+       mains off within one stage, fine gate 19 to 20 ns later, each dummy on 1.1 to
+       2.2 ns after its device, the last by 22.6 to 23.9 ns (scratch runs at tt,
+       ss/-40 C, ss/105 C and ff/105 C).
      - ``chain`` bench (shifter-driven gate, 30 samples): uniformity CHAIN_RESULT. The
        rinda_sh pedestal across 1.2-1.6 V inputs and at ss/-40 C/VDDD 1.62 V/VDDA 5.5 V:
        pending.
@@ -84,7 +87,11 @@ First review of the plan
      - VDDA ramps with VREFH held: the VREFH switch's junction to an n-well on VDDA
        forward biases; the string back-feeds VDDA.
      - latch-up risk
-     - VREFH switch's n-well on VREFH; sample-gate wells on VREFH.
+     - VREFH switch's n-well on VREFH; sample-gate wells on VREFH; the DAC's VH-end
+       cascode and its bias stack in an n-well held at the higher of VDDA and VREFH (a
+       well switch and a small comparator in rinda_dac), its gate pulled up while VREFH is
+       above VDDA. Before that fix the startup ramp read 2.7 to 2.9 mA from VREFH into
+       VDDA at every corner.
      - ``startup`` ramp case: ramp_fwd_mv and ramp_vdda_sink_ua: STARTUP_RESULT.
    * - R9
      - CPU: the runs add to about 900 CPU-min against the 30 min aim.

@@ -19,7 +19,7 @@ compensation: 0.6 pF of cap_mim_m3_1 from vo to each output gate, each through a
 4.9 kohm of res_high_po. Two transmission-gate output switches (nMOS W=20, pMOS W=40,
 L=0.5) with half-size dummies on the column side. Every current is a repeated unit mirror
 of vbn or vbp; en low clamps the cascode and class-AB lines, the mirror gate and both
-output gates to their off rails (vbn, vbp are already off in rinda_bias). 61 MOSFETs,
+output gates to their off rails (vbn, vbp are already off in rinda_bias). 63 MOSFETs,
 2 MIM capacitors, 2 poly resistors.
 
 Design failures, causes and fixes
@@ -55,8 +55,62 @@ Design failures, causes and fixes
    Cause: the followers' Vt mismatch adds straight to the pairs' (nMOS follower W=8
    L=1 was 8 um2). Fix: followers W=16 L=2 (nMOS) and W=40 L=2 (pMOS): 4.9 mV.
 
+8. **Hold node left 15 mV (ff_hot) to 31 mV (ss, 105 C, 4.5 V) high at code 1023 after
+   an upward step (buffer output slewing 0.3 -> 4.196 V); slice drive row +12.8 to
+   +43.6 mV at ff_hot.** Cause: after an upward input step the pMOS follower is cut off
+   and its source fp* rises only on the source units' current less the nMOS follower's
+   5 uA (5 uA net) into about 0.3 pF; W=40 L=2 put its whole gate-to-well capacitance
+   (80 um2, the well is on the source) between fp* and the hold node, so fp* was still
+   slewing when the sample ended (ff_hot: 4.82 V at the end of the sample, 5.08 V
+   final) and pushed about 3 uA back through the closed gate before. The charge that
+   came after the gate opened stayed on the hold node. Fix: pMOS followers W=20 L=1
+   (a quarter of the area: a quarter of the coupling, less load on fp*) and three source
+   units per follower (15 uA: 10 uA net to slew fp* up). Scratch bench (rinda_bias, one
+   rinda_sh, one rinda_buf with out_a into the panel, dac_out through 2 kohm, 75 ns
+   sample with 2 ns edges, 0.3 -> 4.196 V and back), hold - source at 2.5 us, minus the
+   same bench without the buffer (the gate's own pedestal), mV, up / down:
+   before tt +0.65 / +0.57, ff_hot +15.7 / -0.62, ss_cold +1.57 / -0.28,
+   ss/105 C/4.5 V +31.5 / +0.22; after tt -0.09 / +0.57, ff_hot +0.28 / +0.20,
+   ss_cold +0.15 / -0.16, ss/105 C/4.5 V +0.02 / -0.52. Cost: 8 uA at tt (79 -> 87 uA).
+   W=20 L=1 with two units gave hold - source +0.29 mV at ff_hot but still +18.5 mV at
+   ss/105 C/4.5 V; a slew helper (nMOS, gate on the input, drain VDDA, source on fp*)
+   with two units gave +3.2 mV there.
+
 What was run (final netlist)
 ----------------------------
+
+After item 8 (runs in /work/runs/buf2; scratch decks use signoff's corner header and its
+.spiceinit, ``set ngbehavior=hsa``; ss/105 C/4.5 V with res/cap high as signoff's
+ss_cold_temp_105 variant; "before" is the netlist of item 7, same decks):
+
+- Hold-node bench (item 8), hold - source 2.5 us after the sample, buffer's share (mV),
+  up / down: tt -0.09 / +0.57; ff_hot +0.28 / +0.20; ss_cold +0.15 / -0.16;
+  ss/105 C/4.5 V +0.02 / -0.52 (before: +0.65 / +0.57; +15.7 / -0.62; +1.57 / -0.28;
+  +31.5 / +0.22). The downward step still dips the hold node 11 to 25 mV while the nMOS
+  follower's source slews down on its 5 uA sink, but the charge comes back. The gate's
+  own share (same bench without the buffer), hold - source: -0.21 / -0.96 (tt),
+  -0.15 / -0.03 (ff_hot), -0.35 / -1.42 (ss_cold), -0.31 / -0.77 (ss/105 C/4.5 V).
+- loop (signoff, before -> after): pm_deg tt 63.3 -> 66.2; ss_cold 69.4 -> 73.9;
+  ff_hot 60.3 -> 62.9.
+- Supply current of the buffer alone (before -> after, uA): tt 78.6 -> 87.2; ff_hot
+  81.7 -> 90.2; ss_cold 86.1 -> 94.6; ss/105 C/4.5 V 65.7 -> 72.4.
+- Supply gain VDDA -> vo at 100 kHz, mid-code, inp held / floating (dB, after): tt
+  -51.8 / -51.8; ff_hot -50.9 / -50.9; ss_cold -53.5 / -53.2; ss/105 C/4.5 V -47.8 /
+  -47.7 (before, same deck: floating -51.0, -49.9, -47.1, -47.3). At code 1023,
+  ss/105 C/4.5 V, floating input: -26.3 dB (before -17.1 dB; the 1 Gohm tie left the
+  old netlist's input at 0.69 V, so both were run with 100 Mohm): see Open points.
+- The four-event transient described below (scratch, same deck): settling to 10 mV
+  unchanged within 6 ns at tt, ss_cold, ff_hot and ss/105 C/4.5 V (worst 1.32 us,
+  falling with the buffer, ss/105 C/4.5 V); pedestal at code 1023 0.56 to 1.03 mV.
+- chain (signoff, tt, 30 samples): uniformity 12.6 mV (mean +/- 3 sigma; 17.2 before),
+  mid_dev sigma 4.17 mV.
+- slice (signoff, ff_hot): drive_err_mv 0.94 (line 2 even columns -0.24 / -0.23 / -0.18
+  / -0.07 mV, before +12.8 / +17.7 / +28.9 / +43.6), settle_us 1.02, func_err_mv 1.43,
+  wake_us 10.3.
+- slice (signoff, tt): drive_err_mv 1.38 (line 2 even columns -0.74 / -0.86 / -0.97 /
+  -1.14 mV, before +0.6 .. +2.1), settle_us 1.07, func_err_mv 1.02, wake_us 10.2.
+
+Figures of the item-7 netlist (kept for reference; older decks without hsa):
 
 Scratch runs used signoff's corner header (fet, res and cap corners) in
 /work/runs/buf; signoff runs are ``signoff sim signoff/rinda.toml loop --corner C``.
@@ -96,6 +150,14 @@ Scratch runs used signoff's corner header (fet, res and cap corners) in
 
 Open points
 -----------
+
+- At code 1023 and VDDA 4.5 V the pMOS followers are cut off (their source would sit
+  above VDDA) and their sources sit at VDDA less the source units' triode drop, so VDDA
+  reaches the floating hold node through the followers' gate-to-well capacitance:
+  -26 dB at ss/105 C/4.5 V with a floating input (-17 dB before item 8). The rejection
+  row is judged at mid-code only (RINDA specification), but a clamp of the follower
+  sources to a VSS-referenced level (a pMOS with a fixed gate beside each follower) would
+  keep them stiff and off VDDA; not done.
 
 - At ff_hot rinda_bias gives about 12.8 uA on the vbn line and about 8.9 uA on the vbp
   line (5 uA at tt): the class-AB branch current is a difference of the two lines, so

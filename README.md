@@ -28,7 +28,7 @@ buffer, and brings the real-number model, the logic flow and the datasheet.
   power-down            16 x R sub-string, current-fed  out_a k -> column 2k-1
   -> vbn, vbp           4-bit ROM -> dac_out            out_b k -> column 2k
                                |
-                        4 x rinda_sh  (main gate, 1/10 fine gate, dummies,
+                        4 x rinda_sh  (main gate, 1/5 fine gate, dummies,
                         ordered drivers, C_H 0.5 pF) -> hold k
 ```
 
