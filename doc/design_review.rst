@@ -30,7 +30,7 @@ First review of the plan
        VL's end, V_seg/R_b each from a replica string held at the references by two servo
        amplifiers (second review S2), so the selectors carry only the mismatch current.
      - ``dacdc`` bench (DC error at codes 0 15 16 511 512 1008 1023, mismatch current
-       ``di_ua``) at tt, ss_cold, ff_hot: DACDC_RESULT. gray_inl: pending (the model,
+       ``di_ua``) at tt, ss_cold, ff_hot: dc_own_err_mv (against the DAC's own reference pins) 0.56 / 0.42 / 0.78 mV at tt / ss_cold / ff_hot, row dac_dc met; against the ideal code voltages, with the bench's 2 ohm source drops inside, dc_err_mv 1.51 / 1.27 / 1.84 mV; di_ua 0.19 / 0.15 / 0.26 uA (under 2% of I_b), closing CI run of 2026-12-22 (schematic). gray_inl: pending (the model,
        step 3).
    * - R2
      - String mismatch budget without the resistor head: 3 sigma 0.85 LSB at mid-string.
@@ -44,7 +44,7 @@ First review of the plan
      - costs drive margin
      - Both ROMs pre-decoded in 2-bit groups (3-high and 2-high stacks).
      - ``dacstep`` bench, residue_mv at tt, ss_cold, ff_hot and temperature -40 and
-       105 C: DACSTEP_RESIDUE.
+       105 C: residue_mv at most 0.112 mV (ss_cold at 105 C), row dac_residue met, closing CI run of 2026-12-22 (schematic).
    * - R4
      - Half-size dummies cannot cancel the pedestal where one device conducts (code 1023).
      - costs drive margin
@@ -52,7 +52,7 @@ First review of the plan
        delay), half-size dummies on the fine gate. The fine gate is 1/5 of the main one, not
        the plan's 1/10: at 1/10 its R_on x C_H at 3.2 V, hot, was as long as its wait, and
        a third of the main gate's charge stayed (2.8 mV at code 768, tt, 105 C).
-     - ``dacstep`` pedestal_mv: DACSTEP_PEDESTAL; scratch runs of ``rinda_sh`` at codes
+     - ``dacstep`` pedestal_mv: pedestal_mv 0.86 / 1.46 (tt, -40 / 105 C), 1.13 / 1.94 (ss_cold), 1.17 / 1.35 (ff_hot): the slow-hot crossing misses the 1.5 mV row sample_pedestal (pending), closing CI run of 2026-12-22 (schematic); scratch runs of ``rinda_sh`` at codes
        0, 512, 1023 over tt, ss_cold, ff_hot and ss/105 C/4.5 V: at most 1.46 mV (code
        1023, ss/105 C/4.5 V), recorded in doc/notes.rst.
    * - R5
@@ -63,7 +63,7 @@ First review of the plan
        mains off within one stage, fine gate 19 to 20 ns later, each dummy on 1.1 to
        2.2 ns after its device, the last by 22.6 to 23.9 ns (scratch runs at tt,
        ss/-40 C, ss/105 C and ff/105 C).
-     - ``chain`` bench (shifter-driven gate, 30 samples): uniformity CHAIN_RESULT. The
+     - ``chain`` bench (shifter-driven gate, 30 samples): uniformity mean +/- 3 sigma +12.58 / -12.44 mV against +/- 24 mV (tt, 30 samples), closing CI run of 2026-12-22 (schematic). The
        rinda_sh pedestal across 1.2-1.6 V inputs and at ss/-40 C/VDDD 1.62 V/VDDA 5.5 V:
        pending.
    * - R6
@@ -71,7 +71,7 @@ First review of the plan
      - blocks drive at a crossing
      - Switches sized at ss, 105 C, 4.5 V; ``dacstep`` with temperatures -40 and 105 C at
        every corner.
-     - ``dacstep`` at ``--at temp=-40`` and ``temp=105``: DACSTEP_HOT. One slice drive run
+     - ``dacstep`` at ``--at temp=-40`` and ``temp=105``: residue_mv 0.011 to 0.112 mV and pedestal_mv as in R4 over the six runs, closing CI run of 2026-12-22 (schematic). One slice drive run
        at ss/105 C/4.5 V: pending (corners are closed in step 2).
    * - R7
      - The floating hold node couples to VDDA (8.8 fF on 0.465 pF, -34.4 dB) before the
@@ -81,7 +81,7 @@ First review of the plan
        switch and dummy pMOS n-wells on VREFH, not VDDA (S3); the buffer's nMOS follower
        drain bootstrapped (notes_buf). The ``psrr`` bench keeps the open gate, its
        shifter, drivers and dummies, and sets the node's DC through a 1 Gohm tie.
-     - ``psrr`` at tt, ss_cold, ff_hot: PSRR_RESULT; hold_op_dev_mv and the 10 Gohm
+     - ``psrr`` at tt, ss_cold, ff_hot: psrr_db 55.3 / 56.3 / 55.5 dB at tt / ss_cold / ff_hot; hold_op_dev_mv -1.2 / -1.2 / -11.4 mV (within 15 mV); psrr_tie_delta_db at most 0.006 dB (under 0.1 dB), closing CI run of 2026-12-22 (schematic); hold_op_dev_mv and the 10 Gohm
        change printed. The 100 kHz ripple transient at ff_hot: pending.
    * - R8
      - VDDA ramps with VREFH held: the VREFH switch's junction to an n-well on VDDA
@@ -92,13 +92,13 @@ First review of the plan
        well switch and a small comparator in rinda_dac), its gate pulled up while VREFH is
        above VDDA. Before that fix the startup ramp read 2.7 to 2.9 mA from VREFH into
        VDDA at every corner.
-     - ``startup`` ramp case: ramp_fwd_mv and ramp_vdda_sink_ua: STARTUP_RESULT.
+     - ``startup`` ramp case: ramp_fwd_mv and ramp_vdda_sink_ua: ramp_fwd_mv under 0.0001 mV and ramp_vdda_sink_ua 0.35 / 0.54 / 0.20 uA at tt / ss_cold / ff_hot (rows ramp_forward, ramp_backfeed met); the same ramp with the slice asleep (bench ramp_asleep) 275 / 253 / 294 mV of forward bias on the DAC's well switch (row asleep_forward, at most 300 mV, met with little margin) and no current into VDDA, closing CI run of 2026-12-22 (schematic).
    * - R9
      - CPU: the runs add to about 900 CPU-min against the 30 min aim.
      - costs the CI aim
      - chain <= 60 s a sample, other benches <= 3 min, slice timed at typical.
      - ``.ci/run`` prints each run's ngspice time and the total (measure/cpu_report.py):
-       CPU_RESULT.
+       65 runs, 45.9 CPU-minutes in all; the slice 512.8 s at tt on one thread, chain 18 to 21 s a sample, every other run under 3 minutes, closing CI run of 2026-12-22 (schematic).
    * - R10
      - The drive figure from line 2 of P, P-bar only misses the rising slew to 4.196 V and
        columns moving into a still buffer.
@@ -113,13 +113,13 @@ First review of the plan
      - costs margin
      - Every term at the corner where it peaks; VREFH switch <= 1 ohm at 105 C.
      - ``dacdc`` at ff_hot and ss_cold, codes 0 and 1023, printing each term:
-       DACDC_TERMS.
+       ref_drop_mv 0.97 / 0.88 / 1.09 (budget 1.1), sw_drop_mv 0.34 / 0.26 / 0.44 (budget 0.55), sel_drop_mv -0.21 / -0.14 / -0.32 (budget 0.5), string current 487 / 440 / 547 uA at tt / ss_cold / ff_hot, closing CI run of 2026-12-22 (schematic).
    * - R12
      - The VH and VL buses are a second pole: a two-pole residue on mid-scale steps.
      - costs margin
      - Covered by R3's pre-decoding and the whole-tree budget.
      - ``dacstep`` steps 256 <-> 768 at three corners and both temperature ends:
-       DACSTEP_MID.
+       residue_mv at most 0.112 mV over all steps, corners and both temperatures, closing CI run of 2026-12-22 (schematic); a scratch run with ideal 2 ns code edges read 0.63 mV on 16->512 at ss/105 C/4.5 V (doc/notes_dac.rst).
 
 Second review of the plan (issue 4)
 -----------------------------------
@@ -141,7 +141,7 @@ Second review of the plan (issue 4)
        and function figures take, for each odd column, the worst of the 2.5 us reading and
        its value at the line's end, after its switch opened.
      - ``measure/tests/test_settling.py::test_slice_odd_column_pedestal_after_opening_counts``;
-       the ``slice`` run at tt: SLICE_RESULT. Scratch (notes_buf): pedestal at code 1023
+       the ``slice`` run at tt: drive_err_mv 1.38 / 1.11 / 0.94 mV at tt / ss_cold / ff_hot with each odd column's line-end value inside, closing CI run of 2026-12-22 (schematic). Scratch (notes_buf): pedestal at code 1023
        at most 1.03 mV (ss/105 C/4.5 V).
    * - S2
      - A replica mirrored in series leaves too little headroom (28% low current); the
@@ -149,7 +149,7 @@ Second review of the plan (issue 4)
      - may block gray_inl
      - Servo amplifiers hold the replica string's ends at VREFH and VREFL and set the
        source and sink gates (rinda_dac).
-     - ``dacdc`` DC error and ``di_ua``: DACDC_RESULT. The amplifiers' stability and start-up
+     - ``dacdc`` DC error and ``di_ua``: dc_own_err_mv (against the DAC's own reference pins) 0.56 / 0.42 / 0.78 mV at tt / ss_cold / ff_hot, row dac_dc met; against the ideal code voltages, with the bench's 2 ohm source drops inside, dc_err_mv 1.51 / 1.27 / 1.84 mV; di_ua 0.19 / 0.15 / 0.26 uA (under 2% of I_b), closing CI run of 2026-12-22 (schematic). The amplifiers' stability and start-up
        entries: pending.
    * - S3
      - After power-up the filtered rail lags VDDA by tens of microseconds; wells on it

@@ -44,7 +44,48 @@ buffer, and brings the real-number model, the logic flow and the datasheet.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the **schematic** (every block on transistors with estimated wire
+loads; nothing is drawn or extracted yet, and no figure here comes from the model). They
+were made by the closing CI run of 2026-12-22: `bash .ci/run` on a clean clone, whose
+`signoff run signoff/rinda.toml` ran every bench at tt, ss_cold and ff_hot (the locked
+corners) and wrote `build/signoff/rinda/spec/table.md`. The verdict is **SIGNOFF OPEN**:
+every failure is listed in `signoff/pending`.
+
+Locked rows of the specification:
+
+| Row | Figure (bench) | Limit | Worst (where) | Other corners | Status |
+|---|---|---|---|---|---|
+| function | slice.func_err_mv | <= 10 mV, tt | 1.02 mV (tt) | ss_cold 0.87, ff_hot 1.43 (not judged) | met |
+| drive | slice.drive_err_mv | <= 10 mV | 1.38 mV (tt) | ss_cold 1.11, ff_hot 0.94 | met on the schematic; the row asks for extracted buffers (not drawn yet) |
+| settle (stretch) | slice.settle_us | <= 1.8 us | 1.13 us (ss_cold) | tt 1.07, ff_hot 1.02 | met (stretch) |
+| wake | slice.wake_us | <= 15 us | 10.35 us (ff_hot) | tt 10.22, ss_cold 10.27 | met |
+| uniformity | chain.mid_dev_mv, 30 samples | mean +/- 3 sigma within +/- 24 mV | +12.58 / -12.44 mV (tt) | (tt only) | met |
+| rejection | psrr.psrr_db | >= 34 dB | 55.3 dB (tt) | ss_cold 56.3, ff_hot 55.5 | met on the schematic; the row asks for the extracted buffer |
+| sleep | sleep.i_sleep_ua | <= 3 uA, ff_hot | 0.20 uA (ff_hot) | | met |
+| power | power.p_static_mw | <= 6 mW, tt | 4.59 mW (tt) | | met |
+| stability | loop.pm_deg | >= 45 deg | 62.9 deg (ff_hot) | tt 66.2, ss_cold 73.9 | met |
+| startup | startup.t_start_us | <= 2 us | 0.41 us (ff_hot) | tt 0.35, ss_cold 0.31 | met |
+| gray_inl, gray_monotonic, gray_dnl | gray.* (model) | | not built | | open: the model comes in step 3 |
+| model_agreement | agree.err_mv | | not built | | open: step 3 |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | seq.*, flow.* | | not built | | open: step 3 |
+| core_area (stretch) | $core.area_um2 | | not drawn | | open: step 2 |
+
+The project's own rows (signoff/rinda.toml; the plan's block budgets):
+
+| Row | Figure (bench) | Limit | Worst (where) | Status |
+|---|---|---|---|---|
+| dac_residue | dacstep.residue_mv | <= 0.5 mV | 0.112 mV (ss_cold at 105 C) | met |
+| sample_pedestal | dacstep.pedestal_mv | <= 1.5 mV | 1.94 mV (ss_cold at 105 C); tt 0.86 / 1.46, ff_hot 1.17 / 1.35 at -40 / 105 C | **missed** at the slow-hot crossing (pending) |
+| dac_dc | dacdc.dc_own_err_mv | <= 1 mV | 0.78 mV (ff_hot) | met |
+| ls_delay | lsdelay.ls_delay_ns | <= 10 ns | 1.29 ns (ss_cold, VDDA 4.5 V) | met |
+| bias_vbn, bias_vbp | bias.ibn_ua, bias.ibp_ua | 3.75 to 6.25 uA | 4.71 to 5.68 uA | met |
+| ramp_forward, ramp_backfeed | startup.ramp_fwd_mv, ramp_vdda_sink_ua | <= 300 mV, <= 1 uA | 0.00002 mV, 0.54 uA (ss_cold) | met |
+| asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 294 mV (ff_hot), 0.0001 uA | met (294 mV: little margin) |
+
+CPU: the slice bench (wake and four lines, 33 us, about 1,300 MOSFETs with the
+sequencer in d_cosim) took 512.8 s of ngspice time at tt on one thread (513 s at
+ss_cold, 517 s at ff_hot); all 65 ngspice runs of the sign-off together took 45.9
+CPU-minutes (8.8 minutes of wall time on 8 cores), as `.ci/run` prints from the runs' logs.
 
 ## Use
 
@@ -57,7 +98,8 @@ make test      # the tests: measurement tests, the sequencer's bench, and signof
 
 `make slice` builds the co-simulated sequencer (Icarus) and runs the slice bench at tt
 through `signoff sim`; `make bench B=NAME C=CORNER` runs any other bench at one corner.
-`make test` is what CI runs (`.ci/run`); its sign-off part takes about AN_HOUR.
+`make test` is what CI runs (`.ci/run`); its sign-off part takes about 10 minutes on 8
+cores (about 46 CPU-minutes of ngspice).
 
 The project needs these tools on the machine: ngspice 45 (with XSPICE d_cosim), Icarus
 Verilog 13, python3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and the
