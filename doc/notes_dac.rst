@@ -189,7 +189,7 @@ charge). Bench run time about 1.5-2.5 min a corner; the `at` temperatures -40/10
 the configuration's (signoff/rinda.toml), not set here. The `meas` lines also print
 to, vr, ve, he, which signoff lists as figures (harmless, untidy).
 
-Runs after failures 8 and 9 (signoff from /work/main with ``--out`` in the helper's
+Runs after failures 8 and 9 (signoff from the project root with ``--out`` in a scratch
 run folder, ``-j 1``; "before" = the same signoff run folder re-run with the previous
 netlist swapped in, ngbehavior=hsa as signoff sets it):
 
@@ -221,7 +221,7 @@ columns at ff_hot: +2.06 / +3.78 / +7.01 / +8.88 mV. ``slice`` tt (after): drive
 (line 2 columns 2/4/6/8: +0.56 / +0.60 / +0.96 / +2.07 mV), function 2.16 mV, settle
 1.07 us, wake 10.19 us. No "before" slice run with the same cells was made (the DAC
 change does not touch the operating point: dacdc and dacstep above are unchanged); the
-lead's earlier figures (ff_hot +22.7 ... +56.2 mV) came with earlier rinda_sh/rinda_buf.
+earlier figures (ff_hot +22.7 ... +56.2 mV) came with earlier rinda_sh/rinda_buf.
 
 Pedestal split (dacstep deck, scratch: the DAC's output replaced by an ideal unity
 buffer of its own voltage, so rinda_sh sees a 0 ohm source), ped_s*_mv real / 0 ohm:
@@ -250,19 +250,19 @@ Misses and open points
   units are off; Mcb still holds ck high while VDDA < VREFH - 1 V, but between VREFH - 1 V
   and VREFH Mck (on ref_enb) can pull ck low and tie nwh to VDDA below VREFH (Mws2's
   VREFH source then forward-biased by up to about 1 V; vh sits at VREFL in sleep, so the
-  sub-string is not in that path). Not run; a sleep-state ramp case in bench/startup.sp
-  (the lead's) would show it.
+  sub-string is not in that path). A sleep-state ramp case now runs as bench/ramp_asleep.sp
+  (row asleep_forward): 275 / 253 / 294 mV at tt / ss_cold / ff_hot, under 300 mV.
 - Slice drive error at code 1023 (failure 9): the hold node rises 9-40 mV after its gate
   opens while rinda_buf's input followers slew (their source nodes fpp/fnp run on 5-10
   uA and are still far from their final level when the 76 ns sample ends, so their gate
   charge moves onto the isolated 0.5 pF hold node), and the same buffer current lifts
   dac_out by about 5 mV through the DAC's output resistance while the gate is closed.
-  Both are in rinda_buf / rinda_sh / the sample timing (the lead's); lowering the DAC's
-  output resistance would only take the 5 mV part.
+  Both were in rinda_buf (its pMOS input followers; fixed there, notes_buf.rst item 8);
+  lowering the DAC's output resistance would only have taken the 5 mV part.
 - ramp_vdda_sink_ua: with the bench's first reading (largest instantaneous current from
   0.1 us) it read 1.9-5.4 uA after the fix, all of it a point-to-point (trapezoidal)
   ringing of about +-3.5 uA in the level shifters' VDDA current while VDDA is still 0;
-  bench/startup.sp now averages over 100 ns (the lead's change, 17:01) and reads
+  bench/startup.sp now averages over 100 ns and reads
   0.35 / 0.54 / 0.20 uA (tt / ss_cold / ff_hot).
 - The enable edges at 16 us lift the nodes between the pMOS enable switches and their
   vbp mirrors (cnx, onx, a2e) 0.26-0.32 V above VDDA for a few ns (the same before this

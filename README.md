@@ -80,12 +80,13 @@ The project's own rows (signoff/rinda.toml; the plan's block budgets):
 | ls_delay | lsdelay.ls_delay_ns | <= 10 ns | 1.29 ns (ss_cold, VDDA 4.5 V) | met |
 | bias_vbn, bias_vbp | bias.ibn_ua, bias.ibp_ua | 3.75 to 6.25 uA | 4.71 to 5.68 uA | met |
 | ramp_forward, ramp_backfeed | startup.ramp_fwd_mv, ramp_vdda_sink_ua | <= 300 mV, <= 1 uA | 0.00002 mV, 0.54 uA (ss_cold) | met |
-| asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 294 mV (ff_hot), 0.0001 uA | met (294 mV: little margin) |
+| asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 294 mV (ff_hot), 0.00008 uA (ff_hot) | met (294 mV: little margin) |
 
 CPU: the slice bench (wake and four lines, 33 us, about 1,300 MOSFETs with the
-sequencer in d_cosim) took 512.8 s of ngspice time at tt on one thread (513 s at
-ss_cold, 517 s at ff_hot); all 65 ngspice runs of the sign-off together took 45.9
-CPU-minutes (8.8 minutes of wall time on 8 cores), as `.ci/run` prints from the runs' logs.
+sequencer in d_cosim) took 504 s of ngspice time at tt on one thread (506 s at
+ss_cold, 516 s at ff_hot); all 65 ngspice runs of the sign-off together took 44.2
+CPU-minutes (8.7 minutes of wall time on 8 cores), as `.ci/run` prints from the runs'
+logs. ngspice here prints elapsed time only; each run is one single-thread process.
 
 ## Use
 
