@@ -71,8 +71,11 @@ First review of the plan
      - blocks drive at a crossing
      - Switches sized at ss, 105 C, 4.5 V; ``dacstep`` with temperatures -40 and 105 C at
        every corner.
-     - ``dacstep`` at ``--at temp=-40`` and ``temp=105``: residue_mv 0.011 to 0.112 mV and pedestal_mv as in R4 over the six runs, closing CI run of 2026-12-22 (schematic). One slice drive run
-       at ss/105 C/4.5 V: pending (corners are closed in step 2).
+     - ``dacstep`` at ``--at temp=-40`` and ``temp=105``: residue_mv 0.011 to 0.112 mV and pedestal_mv as in R4 over the six runs, closing CI run of 2026-12-22 (schematic). One slice run at
+       ss/105 C/4.5 V with high passives (``signoff sim signoff/rinda.toml slice --corner
+       ss_cold --at temp=105``, schematic, 2026-12-22, after the buffer's follower fix):
+       drive_err_mv 0.96, settle_us 1.28, func_err_mv 2.69, wake_us 10.48 (before that
+       fix: drive 52.7 mV, notes_buf.rst item 8).
    * - R7
      - The floating hold node couples to VDDA (8.8 fF on 0.465 pF, -34.4 dB) before the
        buffer's own supply gain; a psrr deck with the gate closed hides it.

@@ -82,11 +82,17 @@ The project's own rows (signoff/rinda.toml; the plan's block budgets):
 | ramp_forward, ramp_backfeed | startup.ramp_fwd_mv, ramp_vdda_sink_ua | <= 300 mV, <= 1 uA | 0.00002 mV, 0.54 uA (ss_cold) | met |
 | asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 294 mV (ff_hot), 0.00008 uA (ff_hot) | met (294 mV: little margin) |
 
+Outside CI, the slice at the slow-hot crossing (ss, 105 C, VDDA 4.5 V, high passives:
+`signoff sim signoff/rinda.toml slice --corner ss_cold --at temp=105`, schematic, same
+commit): drive 0.96 mV, settle 1.28 us, function 2.69 mV, wake 10.48 us (design review R6).
+
 CPU: the slice bench (wake and four lines, 33 us, about 1,300 MOSFETs with the
 sequencer in d_cosim) took 504 s of ngspice time at tt on one thread (506 s at
 ss_cold, 516 s at ff_hot); all 65 ngspice runs of the sign-off together took 44.2
 CPU-minutes (8.7 minutes of wall time on 8 cores), as `.ci/run` prints from the runs'
-logs. ngspice here prints elapsed time only; each run is one single-thread process.
+logs. ngspice here prints elapsed time only; each run is one single-thread process, so
+these are times on an unloaded machine (a later CI run beside another simulation read
+646 s for the slice at tt and 57 CPU-minutes in all, with the same figures).
 
 ## Use
 
