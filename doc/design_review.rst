@@ -101,7 +101,7 @@ First review of the plan
      - costs the CI aim
      - chain <= 60 s a sample, other benches <= 3 min, slice timed at typical.
      - ``.ci/run`` prints each run's ngspice time and the total (measure/cpu_report.py):
-       65 runs, 44.2 CPU-minutes in all (ngspice's elapsed time of single-thread runs); the slice 504 s at tt on one thread, chain 13 to 20 s a sample, every other run under 3 minutes, closing CI run of 2026-12-22 (schematic).
+       65 runs, 44 to 57 CPU-minutes in all over the closing runs (ngspice's elapsed time of single-thread runs); the slice 504 to 683 s at tt on one thread, chain 13 to 20 s a sample, every other run under 3 minutes, closing CI run of 2026-12-22 (schematic).
    * - R10
      - The drive figure from line 2 of P, P-bar only misses the rising slew to 4.196 V and
        columns moving into a still buffer.

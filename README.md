@@ -87,12 +87,11 @@ Outside CI, the slice at the slow-hot crossing (ss, 105 C, VDDA 4.5 V, high pass
 commit): drive 0.96 mV, settle 1.28 us, function 2.69 mV, wake 10.48 us (design review R6).
 
 CPU: the slice bench (wake and four lines, 33 us, about 1,300 MOSFETs with the
-sequencer in d_cosim) took 504 s of ngspice time at tt on one thread (506 s at
-ss_cold, 516 s at ff_hot); all 65 ngspice runs of the sign-off together took 44.2
-CPU-minutes (8.7 minutes of wall time on 8 cores), as `.ci/run` prints from the runs'
-logs. ngspice here prints elapsed time only; each run is one single-thread process, so
-these are times on an unloaded machine (a later CI run beside another simulation read
-646 s for the slice at tt and 57 CPU-minutes in all, with the same figures).
+sequencer in d_cosim) took 504 to 683 s of ngspice time at tt on one thread over the four
+closing CI runs of 2026-12-22 (same figures each time; ngspice here prints elapsed time
+only, and each run is one single-thread process, so the spread is the machine's load);
+all 65 ngspice runs of a sign-off took 44 to 57 CPU-minutes (8.7 to 11.4 minutes of wall
+time on 8 cores), as `.ci/run` prints from the runs' logs.
 
 ## Use
 
