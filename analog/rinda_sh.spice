@@ -59,8 +59,11 @@ XI2p gmn a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XI3n gmp samp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI3p gmp samp vf vf   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 *
-* --- fine-gate delay: samp through R_d (about 100 kohm, 0.35 x 108 um res_high_po) into
-* C_d (10 x 10 um MIM, about 0.2 pF): about 14 ns to half swing at tt, >= 10 ns at ff_hot
+* --- fine-gate delay: samp through R_d (about 120 kohm, 0.35 x 130 um res_high_po) into
+* C_d (10 x 10 um MIM, about 0.2 pF): the fine gate opens 19 to 20 ns after the main gate
+* (scratch runs at tt, ss/-40 C, ss/105 C, ff/105 C), the last dummy on by 22.6-23.9 ns,
+* before the next code reaches dac_out; 108 um (17 ns) left a third of the main gate's
+* charge on the node at code 768 (doc/notes.rst, item 12)
 XRd  samp sd vss sky130_fd_pr__res_high_po w=0.35 l=130
 XCd  sd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * f1 = inverse of the slow sd (long-L pull-down limits crow-bar current)

@@ -71,6 +71,11 @@ Bias, sample-and-hold, slice and benches
     driver delays). dacstep pedestal_mv, worst over its codes: tt 0.86 / 1.46 mV (-40 /
     105 C), ff_hot 1.17 / 1.35, ss_cold 1.13 / 1.94: the slow-hot crossing still misses
     the 1.5 mV budget (listed in signoff/pending).
+13. **The bias could stay half on while asleep.** With en low, MA is off and its drain
+    nd floated up on P2's leakage, turning MB on, which pulled vbp down against its
+    W = 1 um clamp (a DC operating point of the DAC's bench found vbp at 4.41 V and about
+    98 uA from VDDA). Fix: a clamp of nd to VSS while disabled (XMoffd). The sleep bench
+    (a transient) reads 0.20 uA at ff_hot with it.
 
 .. include:: notes_seq.rst
 

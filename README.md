@@ -104,8 +104,8 @@ make test      # the tests: measurement tests, the sequencer's bench, and signof
 
 `make slice` builds the co-simulated sequencer (Icarus) and runs the slice bench at tt
 through `signoff sim`; `make bench B=NAME C=CORNER` runs any other bench at one corner.
-`make test` is what CI runs (`.ci/run`); its sign-off part takes about 10 minutes on 8
-cores (about 46 CPU-minutes of ngspice).
+`make test` is what CI runs (`.ci/run`); its sign-off part takes 9 to 11 minutes on 8
+cores (44 to 57 CPU-minutes of ngspice).
 
 The project needs these tools on the machine: ngspice 45 (with XSPICE d_cosim), Icarus
 Verilog 13, python3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and the
