@@ -1,15 +1,7 @@
-* rinda_slice: the eight-column RINDA slice (RINDA architecture, Block diagram).
-* Not a listed cell: benches include it; each block below is a cell of its own.
-* Inputs are the sequencer's 25 lines at VDDD level (from its output cells, outside):
-*   dac0..dac9 (code, dac9 the MSB), samp1..samp4, outa1..outa4, outb1..outb4,
-*   ref_en, buf_en, bias_en.  Outputs col1..col8 are the driven (near) column ends:
-*   out_a of buffer k drives column 2k-1, out_b drives column 2k.
-* Estimated wire loads (RINDA architecture, Benches and rows: schematics are simulated
-* with estimated wire loads) are the ideal C elements named Cw*: they stand for wires
-* that are not drawn yet, 0.1 fF/um of metal over substrate, lengths estimated from a
-* floor plan of a DAC row beside four buffer cells (about 400 um by 150 um).
+* rinda_slice: eight-column slice, with estimated wire loads (Cw*, Rw*) until drawn
+* Wire loads are 0.1 fF per um of metal over substrate, lengths from a 400 x 150 um floor plan.
 .subckt rinda_slice dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 samp1 samp2 samp3 samp4 outa1 outa2 outa3 outa4 outb1 outb2 outb3 outb4 ref_en buf_en bias_en vddd vdda vss vrefh vrefl col1 col2 col3 col4 col5 col6 col7 col8
-* --- 25 level shifters, 1.8 V -> VDDA, true (_h) and complement (_hb) outputs
+* level shifters
 Xls_dac0 dac0 vddd vdda vss dac0_h dac0_hb rinda_ls
 Xls_dac1 dac1 vddd vdda vss dac1_h dac1_hb rinda_ls
 Xls_dac2 dac2 vddd vdda vss dac2_h dac2_hb rinda_ls
@@ -35,7 +27,7 @@ Xls_outb4 outb4 vddd vdda vss outb4_h outb4_hb rinda_ls
 Xls_ref_en ref_en vddd vdda vss ref_en_h ref_en_hb rinda_ls
 Xls_buf_en buf_en vddd vdda vss buf_en_h buf_en_hb rinda_ls
 Xls_bias_en bias_en vddd vdda vss bias_en_h bias_en_hb rinda_ls
-* short local wires from each shifter to its block: about 100 um, 10 fF each side
+* shifter outputs, about 100 um each
 Cw_dac0_h dac0_h vss 10f
 Cw_dac0_hb dac0_hb vss 10f
 Cw_dac1_h dac1_h vss 10f
@@ -86,13 +78,13 @@ Cw_buf_en_h buf_en_h vss 10f
 Cw_buf_en_hb buf_en_hb vss 10f
 Cw_bias_en_h bias_en_h vss 10f
 Cw_bias_en_hb bias_en_hb vss 10f
-* --- bias: vbn/vbp run along the four buffers and the DAC, about 500 um: 50 fF each
+* bias, lines about 500 um
 Xbias bias_en_h bias_en_hb vdda vss vbn vbp rinda_bias
 Cw_vbn vbn vss 50f
 Cw_vbp vbp vss 50f
-* --- DAC
+* dac
 Xdac dac0_h dac1_h dac2_h dac3_h dac4_h dac5_h dac6_h dac7_h dac8_h dac9_h dac0_hb dac1_hb dac2_hb dac3_hb dac4_hb dac5_hb dac6_hb dac7_hb dac8_hb dac9_hb ref_en_h ref_en_hb vrefh vrefl vbn vbp vdda vss dac_out rinda_dac
-* dac_out runs past the four sample gates, about 400 um: 40 fF, in four pieces
+* dac_out past the four sample gates, about 400 um
 Rw_d1 dac_out dac_o1 5
 Rw_d2 dac_o1 dac_o2 5
 Rw_d3 dac_o2 dac_o3 5
@@ -101,7 +93,7 @@ Cw_dac1 dac_o1 vss 10f
 Cw_dac2 dac_o2 vss 10f
 Cw_dac3 dac_o3 vss 10f
 Cw_dac4 dac_o4 vss 10f
-* --- four sample-and-holds and four buffers (inn tied to vo: unity gain)
+* sample-and-holds and unity-gain buffers
 Xsh1 dac_o1 samp1_h vrefh vdda vss hold1 rinda_sh
 Cw_hold1 hold1 vss 2f
 Xbuf1 hold1 vo1 vo1 outa1_h outa1_hb outb1_h outb1_hb buf_en_h buf_en_hb vbn vbp vdda vss col1 col2 rinda_buf
@@ -118,7 +110,7 @@ Xsh4 dac_o4 samp4_h vrefh vdda vss hold4 rinda_sh
 Cw_hold4 hold4 vss 2f
 Xbuf4 hold4 vo4 vo4 outa4_h outa4_hb outb4_h outb4_hb buf_en_h buf_en_hb vbn vbp vdda vss col7 col8 rinda_buf
 Cw_vo4 vo4 vss 5f
-* column outputs to their pads: about 200 um, 20 fF each
+* column outputs to their pads, about 200 um
 Cw_col1 col1 vss 20f
 Cw_col2 col2 vss 20f
 Cw_col3 col3 vss 20f

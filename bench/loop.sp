@@ -1,18 +1,6 @@
-* RINDA loop bench: loop gain of rinda_buf, broken between vo and inn (the slice ties
-* them with a wire), by Middlebrook's double injection (voltage and current injection at
-* the same point, two .ac runs) with
-*   Tv = -v(vo)/v(x)  (voltage injection, v(x) - v(vo) = Vz),
-*   Ti = i_y/i_x      (current injection; i_y into the vo side, i_x into the inn side),
-*   T  = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Two buffers in the deck, each with its own rinda_bias (en high) so their probes do not
-* couple through shared bias lines:
-*   X1: out_a closed into a panel column, out_b open onto a panel column;
-*   X2: both switches open, each output on a panel column.
-* Input: the held input, 2.25 V (mid-code) from a source through 10 kohm onto 0.5 pF
-* (the sample capacitor's size; the bench's source impedance stands in for the open
-* sample gate's DAC side). Panel columns and these bench passives are ideal (outside
-* the IP). Figures: pm_deg (worst of the two), pm_closed_deg, pm_open_deg, ugf_mhz
-* (closed), ugf_open_mhz, dc_gain_db (closed). A missing crossing prints pm = -999.
+RINDA loop bench: buffer loop gain by double injection between vo and inn
+* Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection run.
+* Each buffer has its own rinda_bias, so the two probes do not couple through bias lines.
 .include $ROOT/bench/panel.spice
 
 Vdda vdda 0 {vdd}
@@ -22,7 +10,7 @@ Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vin src 0 2.25
 
-* ---- case 1: out_a closed into the panel ----
+* out_a closed into the column
 XB1 en enb vdda 0 vbn1 vbp1 rinda_bias
 Rs1 src inp1 10k
 Ch1 inp1 0 0.5p
@@ -32,7 +20,7 @@ Iz1 0 x1 dc 0 ac 0
 XPa1 oa1 fa1 panel
 XPb1 ob1 fb1 panel
 
-* ---- case 2: both switches open ----
+* both switches open
 XB2 en enb vdda 0 vbn2 vbp2 rinda_bias
 Rs2 src inp2 10k
 Ch2 inp2 0 0.5p
@@ -45,9 +33,9 @@ XPb2 ob2 fb2 panel
 .control
 set num_threads=1
 save v(x1) v(vo1) i(Vz1) v(x2) v(vo2) i(Vz2)
-* run 1: voltage injection
+* voltage injection
 ac dec 40 10 1g
-* run 2: current injection
+* current injection
 alter Vz1 acmag=0
 alter Vz2 acmag=0
 alter Iz1 acmag=1
@@ -68,9 +56,7 @@ let m2 = mag(t2)
 let p1 = 180/pi*cph(t1)
 let p2 = 180/pi*cph(t2)
 let npts = length(f)
-* walk the points: the first fall of |T| through 1 gives the unity-gain frequency;
-* phase margin = 180 + phase there (phase unwrapped by cph), the worst over every fall
-* of |T| through 1 (a resonance can cross again); no crossing: -999
+* phase margin: worst over every fall of |T| through 1, since a resonance can cross again
 let pmc = -999
 let ugc = 0
 let pmo = -999
@@ -101,7 +87,7 @@ while k < npts
   end
   let k = k + 1
 end
-* a low-frequency loop gain below 1 means no loop: fail it
+* no loop gain at low frequency: fail
 if m1[0] < 10
   let pmc = -999
 end

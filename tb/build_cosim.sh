@@ -1,11 +1,6 @@
 #!/bin/bash
-# Compiles the co-simulated sequencer for ngspice's d_cosim (simulation="ivlng"):
-# rtl/rinda_seq.sv with the bench-side wrapper tb/rinda_seq_cosim.sv into
-# build/cosim/rinda_seq_cosim.vvp (not committed). Decks reach it through
-# $ROOT/build/cosim/rinda_seq_cosim.vvp (bench/seq_io.spice). The wrapper reads its lines
-# at run time from the case file named here by its absolute path (default
-# tests/cases/slice_lines.txt; LINES_FILE=... overrides), so editing the file needs no
-# rebuild; moving the project does.
+# co-simulated sequencer for d_cosim (simulation="ivlng")
+# The wrapper's line file is compiled in by absolute path, so moving the project needs a rebuild.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$root/build/cosim"

@@ -1,23 +1,6 @@
-// rinda_seq_cosim: the bench-side wrapper that ngspice's d_cosim runs in Icarus
-// (simulation="ivlng"); bench/seq_io.spice instantiates it. Bench code, not product RTL:
-// it holds the bench's pattern source, which plays the timing logic beside the macro and
-// drives rinda_seq's `load` and `code` (rinda_seq.sv itself holds no pattern).
-//
-// One input vector and one output vector (d_cosim maps the first bit of each list in the
-// deck to the MSB of the vector):
-//   din  = {clk, rst_n, en}                                        (3 bits)
-//   dout = {dac[9:0], samp[3:0], out_a[3:0], out_b[3:0],
-//           ref_en, buf_en, bias_en, ready}                        (26 bits)
-//
-// Pattern: the lines of the case file LINES_FILE (tb/build_cosim.sh sets it to the
-// absolute path of tests/cases/slice_lines.txt; the slice's post script reads the same
-// file): one line of the sequencer per text line, eight decimal codes, column 1 first,
-// '#' starts a comment. A free-running line timer gives a `load` every 109 clocks (a
-// line every 5.45 us) from reset on; the loads taken while READY carry the file's lines in
-// turn, then no more loads come (the sequencer holds its columns). The load is driven on
-// the falling edge, half a period before the rising edge that takes it. The pattern
-// restarts whenever ready falls (a new wake replays it). A file that cannot be
-// read, or a line that is not eight codes of 0..1023, stops with an "Error:" line.
+// rinda_seq_cosim: d_cosim wrapper with the slice bench's line source (bench code)
+// d_cosim maps the first bit of each list in the deck to the vector's MSB:
+// din = {clk, rst_n, en}, dout = {dac, samp, out_a, out_b, ref_en, buf_en, bias_en, ready}.
 `timescale 1ns/1ps
 
 module rinda_seq_cosim (

@@ -1,6 +1,5 @@
 #!/bin/bash
-# Builds and runs the self-checking Icarus bench of rinda_seq (tb/tb_rinda_seq.sv).
-# Output: build/tb/ (not committed). Exit code non-zero when a check fails.
+# sequencer testbench in icarus; fails unless every check passes
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$root/build/tb"

@@ -1,9 +1,4 @@
-// Self-checking Icarus bench of rinda_seq's schedule (RINDA architecture, Line schedule;
-// Wake). Run: tb/run_tb.sh. It checks, against times computed from the architecture's
-// table, every edge of samp, out_a, out_b and dac for whole lines, the wake timing, a load
-// before READY being ignored, the hold between lines, a restart, the shut-down order, and
-// that reset leaves no unknown output; and the d_cosim wrapper (tb/rinda_seq_cosim.sv):
-// its vector order and its pattern source's four lines. It closes with 'N passed, N failed'.
+// tb_rinda_seq: self-checking icarus testbench of rinda_seq and its d_cosim wrapper
 `timescale 1ns/1ps
 
 module tb_rinda_seq;
