@@ -29,11 +29,11 @@ Bias, sample-and-hold, slice and benches
 4. **Sample-gate wells forward biased by 0.9 V during a VDDA ramp.** With the switch and
    dummy pMOS n-wells on the filtered rail, the rail lags VDDA by its 16 us time constant
    while the DAC (references held) drives dac_out, so dac_out and hold stood 0.89 to
-   0.94 V above their well (``startup`` bench, tt; second plan review, case 3). Fix:
+   0.94 V above their well (``startup`` bench, tt). Fix:
    those n-wells on VREFH, above any voltage the DAC can give; the filtered rail keeps
    only the drivers' pull-ups. ramp_fwd_mv is now 0.
 5. **The filtered rail's own droop.** A 1.6 Mohm rail feeding the drivers would sag by
-   their switching charge (second plan review, case 4). Fix: a bypass pMOS gated with
+   their switching charge. Fix: a bypass pMOS gated with
    the main pMOS ties the rail to VDDA while sampling. Scratch run at ss, 105 C, 4.5 V,
    line-rate sampling for 30 us from an empty rail: lowest rail 4.443 V (57 mV under
    VDDA) once sampling runs, droop of a held 4.196 V 0.15 mV over a hold.

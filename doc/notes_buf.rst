@@ -76,6 +76,29 @@ Design failures, causes and fixes
    ss/105 C/4.5 V; a slew helper (nMOS, gate on the input, drain VDDA, source on fp*)
    with two units gave +3.2 mV there.
 
+9. **VDDA reached the floating hold node at the top code (-26 dB at ss, 105 C, 4.5 V).**
+   Cause: with the input at 4.196 V and VDDA at 4.5 V the pMOS followers cut off, and
+   their sources sat on VDDA through the source units in triode, so the followers'
+   gate capacitance tied the hold node to VDDA. The rejection row judges mid-code only,
+   so it did not show. Fix: a clamp pMOS in each follower's well (W=10 L=1, gate on vcl)
+   takes the source current to VSS once the input passes about 2.7 V and holds fp* at
+   vcl + Vsg. vcl comes from two W=1 L=2 nMOS diodes on one source unit (2.7 to 2.9 V),
+   which keeps fp* at most 4.24 V at ss, -40 C, VDDA 4.5 V, where the source units still
+   have 0.26 V. A first try with W=4 L=2 diodes (vcl 2.1 to 2.5 V) clamped already at
+   mid-code at ff_hot. The new project row rejection_ends holds codes 0 and 1023 at
+   VDDA 4.5 and 5.5 V to 34 dB.
+
+   Runs (schematic, ``signoff sim`` of the ``psrr_ends`` bench with ``--at vdd=V --at
+   code=C``), rejection in dB at code 0 / 1023: tt 47.8 / 43.5 (4.5 V), 48.6 / 45.6
+   (5.5 V); ss_cold 52.2 / 44.3, 53.9 / 46.0; ff_hot 49.6 / 43.1, 50.8 / 43.6; ss_cold at
+   105 C, code 1023: 38.9 (was -26 with the same 1 Gohm tie before the clamp, in the
+   buffer-only deck). Mid-code ``psrr`` at tt is unchanged at 55.3 dB. Loop phase margin
+   with the input at 0.3, 2.25, 3.0 and 4.196 V: at least 60.2 deg (ff_hot at 4.5 V,
+   2.25 V in), 71.9 deg at 4.196 V at ss/105 C. Offset vo - inp at the operating point:
+   at most 0.60 mV (ff_hot, 4.196 V). Slice at ss_cold with 105 C (``signoff sim
+   signoff/rinda.toml slice --corner ss_cold --at temp=105``): drive 1.75 mV, settle
+   1.30 us, function 2.65 mV, wake 10.53 us (0.96 mV, 1.28 us, 2.69 mV, 10.48 us before).
+
 What was run (final netlist)
 ----------------------------
 
@@ -150,14 +173,6 @@ Scratch runs used signoff's corner header (fet, res and cap corners) in
 
 Open points
 -----------
-
-- At code 1023 and VDDA 4.5 V the pMOS followers are cut off (their source would sit
-  above VDDA) and their sources sit at VDDA less the source units' triode drop, so VDDA
-  reaches the floating hold node through the followers' gate-to-well capacitance:
-  -26 dB at ss/105 C/4.5 V with a floating input (-17 dB before item 8). The rejection
-  row is judged at mid-code only (RINDA specification), but a clamp of the follower
-  sources to a VSS-referenced level (a pMOS with a fixed gate beside each follower) would
-  keep them stiff and off VDDA; not done.
 
 - At ff_hot rinda_bias gives about 12.8 uA on the vbn line and about 8.9 uA on the vbp
   line (5 uA at tt): the class-AB branch current is a difference of the two lines, so

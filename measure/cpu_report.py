@@ -1,12 +1,8 @@
-"""Time of every ngspice run of a sign-off run, from the runs' own logs.
+"""ngspice time of every run of a sign-off, from the runs' own logs.
 
-Each RINDA deck ends with `rusage all`, so its log (run.log in its run folder) carries
-ngspice's 'Total elapsed time (seconds) = X'. Each run is one ngspice process on one
-thread (set num_threads=1), so this is the run's time on one core; this ngspice build
-prints no separate CPU-time line. Prints one line a run, a total a bench, and the grand
-total in CPU-minutes (design review R9: at most 240 CPU-minutes in CI). A run folder whose
-log lacks the line is an error (exit 1): the time of a run that did not finish is unknown,
-not zero.
+This ngspice prints only elapsed time. Every run is one single-thread process, so that is
+its time on one core. A log without the time line fails the report, since the time of a
+run that did not finish is unknown, not zero.
 """
 import os
 import re

@@ -1,16 +1,4 @@
-"""Rejection of the RINDA psrr bench at 100 kHz.
-
-Reads psrr.dat in $SIGNOFF_DIR, an ngspice wrdata record of an .ac run with the
-columns frequency, the held output's magnitude and VDDA's magnitude (header names
-`frequency`, `out`, `vdda`; a second pair `out10g` for the run with the 10 Gohm tie),
-and prints
-
-  psrr_db          -20 log10(|out| / |vdda|) at 100 kHz (log-frequency interpolation)
-  psrr_tie_delta_db  |psrr with the 10 Gohm tie - psrr with the 1 Gohm tie| at 100 kHz
-
-A gain above one gives a negative rejection, printed as it is. A missing vector,
-garbled row or a record that does not span 100 kHz is an error (exit 1).
-"""
+"""Rejection at 100 kHz (psrr_db, psrr_tie_delta_db) from psrr.dat of the psrr benches."""
 import argparse
 import math
 import os

@@ -1,10 +1,4 @@
-"""Settling and level measurements on sampled waveforms of RINDA benches.
-
-Product code of the project: the slice bench's post-processing (measure/slice_post.py)
-and the tests in measure/tests/ rest on these functions. Every function raises
-MeasureError when its input cannot give an answer (missing vector, garbled row, a time
-outside the record, a level never crossed), so that a check that can't run fails.
-"""
+"""Settling and level measurements on sampled bench waveforms."""
 import math
 
 import numpy as np

@@ -1,21 +1,8 @@
-"""Figures of the RINDA slice bench from its far-end record.
+"""Slice-bench figures (wake_us, drive_err_mv, settle_us, func_err_mv) from slice.dat.
 
-Reads the record that bench/slice.sp writes (slice.dat in $SIGNOFF_DIR, an ngspice
-wrdata file with a header) and the lines of codes it ran (tests/cases/slice_lines.txt),
-and prints the figures of the RINDA specification's slice rows:
-
-  wake_us       en rising to the first driven column's far end within 10 mV (staying)
-  drive_err_mv  worst |far end - ideal| of the 16 column events of lines 2 and 3,
-                2.5 us after each output switch closes; for an odd column also its value
-                at the end of the line, after its switch opened (second plan review,
-                case 1: the opening switch's charge lands on the floating column)
-  settle_us     worst time of those 16 events from switch closing to within 10 mV
-  func_err_mv   the same error over the 8 events of line 4 (eight distinct codes)
-
-Each event is printed with its kind (the column rises or falls; its buffer moves with
-it or stands still), so a run shows which case sets the worst figure (design review
-R10). Any missing vector, garbled row or event that cannot be found is an error
-(exit 1): no figure is printed from a partial record.
+An odd column is also read at the end of its line, after its switch opened, because the
+opening switch's charge lands on the floating column. Any missing vector, garbled row or
+event that cannot be found fails the script.
 """
 import argparse
 import os
@@ -26,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure.settling import (MeasureError, edges, ideal_v, read_wrdata, settle_time,  # noqa: E402
                               value_at, vector, worst_abs)
 
-T_CLK = 50e-9           # clock period (RINDA architecture, Line schedule)
+T_CLK = 50e-9
 T_LINE = 109 * T_CLK    # one line
 T_DRIVE = 2.5e-6        # drive and function rows read the far end 2.5 us after closing
 TOL = 10e-3             # 10 mV band

@@ -1,5 +1,4 @@
-"""Synthetic slice records for the tests: the line schedule of the RINDA architecture
-with far ends that settle exponentially, each event with its own time constant."""
+"""Synthetic slice records: the line schedule with exponentially settling far ends."""
 import numpy as np
 
 from measure.settling import ideal_v

@@ -92,7 +92,7 @@ def test_slice_factor_two_in_tau_is_seen(tmp_path):
 
 
 def test_slice_only_rising_slew_column_misses(tmp_path):
-    # design review R10: in line 3 (P) column 3 rises 0 -> 1023 slowly; nothing else misses
+    # line 3 (P): only column 3, rising 0 -> 1023, is slow
     data = synth.record(synth.LINES, tau=150e-9, taus={(3, 3): 700e-9})
     res = _run(tmp_path, data)
     assert res["drive_err_mv"] > 10
@@ -109,7 +109,7 @@ def test_slice_worst_error_both_orders(tmp_path):
 
 
 def test_slice_odd_column_pedestal_after_opening_counts(tmp_path):
-    # second plan review, case 1: a 12 mV step on column 5 when its switch opens in line 2
+    # 12 mV step on column 5 when its switch opens in line 2
     res = _run(tmp_path, synth.record(synth.LINES, pedestals={(5, 2): 0.012}))
     assert res["drive_err_mv"] == pytest.approx(12.0, abs=0.2)
 
