@@ -97,19 +97,15 @@ Cw_dac4 dac_o4 vss 10f
 Xsh1 dac_o1 samp1_h vrefh vdda vss hold1 rinda_sh
 Cw_hold1 hold1 vss 2f
 Xbuf1 hold1 vo1 vo1 outa1_h outa1_hb outb1_h outb1_hb buf_en_h buf_en_hb vbn vbp vdda vss col1 col2 rinda_buf
-Cw_vo1 vo1 vss 5f
 Xsh2 dac_o2 samp2_h vrefh vdda vss hold2 rinda_sh
 Cw_hold2 hold2 vss 2f
 Xbuf2 hold2 vo2 vo2 outa2_h outa2_hb outb2_h outb2_hb buf_en_h buf_en_hb vbn vbp vdda vss col3 col4 rinda_buf
-Cw_vo2 vo2 vss 5f
 Xsh3 dac_o3 samp3_h vrefh vdda vss hold3 rinda_sh
 Cw_hold3 hold3 vss 2f
 Xbuf3 hold3 vo3 vo3 outa3_h outa3_hb outb3_h outb3_hb buf_en_h buf_en_hb vbn vbp vdda vss col5 col6 rinda_buf
-Cw_vo3 vo3 vss 5f
 Xsh4 dac_o4 samp4_h vrefh vdda vss hold4 rinda_sh
 Cw_hold4 hold4 vss 2f
 Xbuf4 hold4 vo4 vo4 outa4_h outa4_hb outb4_h outb4_hb buf_en_h buf_en_hb vbn vbp vdda vss col7 col8 rinda_buf
-Cw_vo4 vo4 vss 5f
 * column outputs to their pads, about 200 um
 Cw_col1 col1 vss 20f
 Cw_col2 col2 vss 20f
