@@ -1,13 +1,10 @@
 RINDA chain bench: one DAC tap, sample gate and buffer, mid-code, with mismatch
-* The uniformity row's chain (RINDA architecture, Budgets: Uniformity): the whole DAC with
-* all its selectors and sub-string at code 512, its level shifters, one rinda_sh driven
-* through its level shifter, one rinda_buf into the panel ladder through out_a. Enables
-* at 10 ns; one 75 ns sample at 3 us, once the DAC's compensation loop has settled (a
-* sample at 1 us read 9.6 mV high at tt); out_a closed from 10 ns; the far end is read
-* at 5.9 us, settled. Figure: mid_dev_mv = far end - 2.25 V (ideal code 512), in mV; the
-* row takes mean +/- 3 sigma over fixed-seed mismatch samples.
+* The sample comes at 3 us because the DAC's compensation loop is still settling at 1 us
+* (9.6 mV high at tt).
 .include $ROOT/bench/static_ctl.spice
 .include $ROOT/bench/panel.spice
+
+* supplies and references
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vseq vddd_seq 0 {vddd}
@@ -15,7 +12,8 @@ Vrh vrh_s 0 4.2
 Rrh vrh_s vrefh 2
 Vrl vrl_s 0 0.3
 Rrl vrl_s vrefl 2
-* level shifters of the lines this chain uses (the others' buf_2 outputs stay unloaded)
+
+* shifters of the lines used
 Xls_dac0 dac0 vddd vdda 0 dac0_h dac0_hb rinda_ls
 Xls_dac1 dac1 vddd vdda 0 dac1_h dac1_hb rinda_ls
 Xls_dac2 dac2 vddd vdda 0 dac2_h dac2_hb rinda_ls
@@ -32,13 +30,17 @@ Xls_outb1 outb1 vddd vdda 0 outb1_h outb1_hb rinda_ls
 Xls_ref_en ref_en vddd vdda 0 ref_en_h ref_en_hb rinda_ls
 Xls_buf_en buf_en vddd vdda 0 buf_en_h buf_en_hb rinda_ls
 Xls_bias_en bias_en vddd vdda 0 bias_en_h bias_en_hb rinda_ls
+
 Xbias bias_en_h bias_en_hb vdda 0 vbn vbp rinda_bias
 Xdac dac0_h dac1_h dac2_h dac3_h dac4_h dac5_h dac6_h dac7_h dac8_h dac9_h dac0_hb dac1_hb dac2_hb dac3_hb dac4_hb dac5_hb dac6_hb dac7_hb dac8_hb dac9_hb ref_en_h ref_en_hb vrefh vrefl vbn vbp vdda 0 dac_out rinda_dac
-* the other three sample gates on dac_out, open (their drivers' inputs low), and the bus wire
+
+* the other three gates, open, and the bus wire
 Xsh2 dac_out 0 vrefh vdda 0 hold2 rinda_sh
 Xsh3 dac_out 0 vrefh vdda 0 hold3 rinda_sh
 Xsh4 dac_out 0 vrefh vdda 0 hold4 rinda_sh
 Cw_dac dac_out 0 40f
+
+* one 75 ns sample at 3 us, out_a closed from 10 ns
 Xctl dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 samp1 samp2 samp3 samp4
 + outa1 outa2 outa3 outa4 outb1 outb2 outb3 outb4 ref_en buf_en bias_en vddd_seq 0
 + static_ctl code=512 samp=1 outa=1 outb=0 ref=1 buf=1 bias=1 t_on=10n t_son=3u t_soff=3.075u
@@ -46,9 +48,12 @@ Xsh1 dac_out samp1_h vrefh vdda 0 hold1 rinda_sh
 Xbuf hold1 vo vo outa1_h outa1_hb outb1_h outb1_hb buf_en_h buf_en_hb vbn vbp vdda 0 cola colb rinda_buf
 Xpa cola fara panel
 Xpb colb farb panel
+
 .save v(fara) v(hold1)
 .control
 tran 5n 6u
+
+* settled far end against code 512 (2.25 V)
 meas tran vfar find v(fara) at=5.9u
 meas tran vhold find v(hold1) at=5.9u
 let dev = 1e3*(vfar - 2.25)

@@ -1,7 +1,4 @@
-* Panel column model for RINDA benches: a ten-section RC ladder, 650 ohm and 3.5 pF a
-* section (6.5 kohm, 35 pF in all), as the specification's panel load. It is the panel,
-* outside the IP, so its elements are ideal. `near` is the column's driven end and `far`
-* the far end whose voltage the drive and function rows judge.
+* panel column: ten sections of 650 ohm and 3.5 pF; it is outside the IP, so its elements are ideal
 .subckt panel near far
 R1 near n1 650
 C1 n1 0 3.5p
@@ -24,8 +21,8 @@ C9 n9 0 3.5p
 R10 n9 far 650
 C10 far 0 3.5p
 .ends
-* The eight columns of a slice, each a panel ladder: near ends col1..col8, far ends
-* far1..far8.
+
+* the eight columns of a slice
 .subckt panels8 col1 col2 col3 col4 col5 col6 col7 col8 far1 far2 far3 far4 far5 far6 far7 far8
 Xp1 col1 far1 panel
 Xp2 col2 far2 panel

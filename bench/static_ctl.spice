@@ -1,18 +1,9 @@
-* static_ctl: steady control lines for the RINDA slice benches that run no line
-* (power, sleep, startup, chain, psrr): the 25 lines the sequencer would give, each
-* through a sky130_fd_sc_hd__buf_2 at transistor level (the sequencer's output cell)
-* on its own VDDD source node vddd_seq, so those cells stay out of the measured
-* supplies. Bench-side: the sources here stand for the sequencer's logic.
-* Parameters:
-*   code (0..1023) on dac[9:0]; samp, outa, outb (0/1) on all four lines of each;
-*   ref, buf, bias (0/1) the three enables;
-*   t_on     when every line set to 1 rises (1 ns edges); below 0: high from the start,
-*            also at the operating point (for .op and .ac benches)
-*   t_son    when the samp lines rise, if not at t_on (default -1: at t_on)
-*   t_soff   when the samp lines fall again (default 1 s: never in a bench)
-*   t_off, t_on2   when the three enables fall and rise again (default 1 s: never)
+* static_ctl: steady control lines for benches that run no line, each from its own
+* sky130_fd_sc_hd__buf_2 on vddd_seq (the sequencer's output cell)
 .subckt static_ctl dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 samp1 samp2 samp3 samp4 outa1 outa2 outa3 outa4 outb1 outb2 outb3 outb4 ref_en buf_en bias_en vddd_seq vss code=512 samp=0 outa=0 outb=0 ref=1 buf=1 bias=1
 + t_on=10n t_son=-1 t_soff=1 t_off=1 t_on2=1
+* t_on below 0 sets the lines from the start, also at the operating point (.op and .ac)
+* t_son and t_soff move the samp lines, and t_off and t_on2 the three enables (1 s is never)
 Vc_dac0 a_dac0 vss PWL(0 {t_on < 0 ? vddd*(floor(code/1)-2*floor(code/2)) : 0} {(t_on < 0 ? 1p : t_on)} {t_on < 0 ? vddd*(floor(code/1)-2*floor(code/2)) : 0} {(t_on < 0 ? 1p : t_on)+1n} {vddd*(floor(code/1)-2*floor(code/2))})
 Vc_dac1 a_dac1 vss PWL(0 {t_on < 0 ? vddd*(floor(code/2)-2*floor(code/4)) : 0} {(t_on < 0 ? 1p : t_on)} {t_on < 0 ? vddd*(floor(code/2)-2*floor(code/4)) : 0} {(t_on < 0 ? 1p : t_on)+1n} {vddd*(floor(code/2)-2*floor(code/4))})
 Vc_dac2 a_dac2 vss PWL(0 {t_on < 0 ? vddd*(floor(code/4)-2*floor(code/8)) : 0} {(t_on < 0 ? 1p : t_on)} {t_on < 0 ? vddd*(floor(code/4)-2*floor(code/8)) : 0} {(t_on < 0 ? 1p : t_on)+1n} {vddd*(floor(code/4)-2*floor(code/8))})
@@ -38,7 +29,8 @@ Vc_outb4 a_outb4 vss PWL(0 {t_on < 0 ? vddd*outb : 0} {(t_on < 0 ? 1p : t_on)} {
 Vc_ref_en a_ref_en vss PWL(0 {t_on < 0 ? vddd*ref : 0} {(t_on < 0 ? 1p : t_on)} {t_on < 0 ? vddd*ref : 0} {(t_on < 0 ? 1p : t_on)+1n} {vddd*ref} {t_off} {vddd*ref} {t_off+1n} 0 {t_on2} 0 {t_on2+1n} {vddd*ref})
 Vc_buf_en a_buf_en vss PWL(0 {t_on < 0 ? vddd*buf : 0} {(t_on < 0 ? 1p : t_on)} {t_on < 0 ? vddd*buf : 0} {(t_on < 0 ? 1p : t_on)+1n} {vddd*buf} {t_off} {vddd*buf} {t_off+1n} 0 {t_on2} 0 {t_on2+1n} {vddd*buf})
 Vc_bias_en a_bias_en vss PWL(0 {t_on < 0 ? vddd*bias : 0} {(t_on < 0 ? 1p : t_on)} {t_on < 0 ? vddd*bias : 0} {(t_on < 0 ? 1p : t_on)+1n} {vddd*bias} {t_off} {vddd*bias} {t_off+1n} 0 {t_on2} 0 {t_on2+1n} {vddd*bias})
-* the sequencer's output cells
+
+* output cells
 Xo_dac0 a_dac0 vss vss vddd_seq vddd_seq dac0 sky130_fd_sc_hd__buf_2
 Xo_dac1 a_dac1 vss vss vddd_seq vddd_seq dac1 sky130_fd_sc_hd__buf_2
 Xo_dac2 a_dac2 vss vss vddd_seq vddd_seq dac2 sky130_fd_sc_hd__buf_2

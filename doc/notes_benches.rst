@@ -1,0 +1,271 @@
+Corner benches
+==============
+
+Four short benches carry the slice's hold, supply ripple, wake and mismatch cases to the
+corners where they are hardest. Each is a plain ngspice deck run by ``signoff``. Unless a
+note says otherwise, every figure on this page comes from the extracted rinda_buf (from its
+layout) with every other block as a schematic with estimated wire loads, and names the
+command that made it, where CONFIG is a configuration that includes signoff/rinda.toml and
+these benches' rows. The rinda_sh simulated is the one with dummies at its main gate.
+
+Hold
+----
+
+``bench/hold.sp`` holds four rinda_sh, each driven through its own rinda_ls from a
+sky130_fd_sc_hd__buf_2 and loaded by a rinda_buf that drives its column through a closed
+out_a. The DAC is the real rinda_dac with its ten shifters, because the turn-off of the
+sample gate races the next code (note 1 below) and only the real DAC gives that race its
+true timing. Gate k samples in slot k of each line (codes 0, 512, 1023 and 512). After two
+lines at line rate the filtered rail vf is at its running level, which the bench checks
+by printing vf's change between two lines of the same history (``vf_line_step_mv``, within
+0.44 mV at every corner run). Each hold node then keeps its code through a whole line
+(5.45 us) without a sample, while the DAC sits at the far end of the range from the held
+code, so the open gate leaks towards the worst side. The figure ``droop_mv`` is the largest
+change of the four held nodes over one line, starting 0.5 us after the gate opened, when
+the buffer has recovered from the sample (that kickback is a budget term of its own, note 6
+below). The limit is 0.5 mV, the only room left in the drive budget.
+
+.. list-table:: Hold droop over one line (mV), signed per held code
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - code 0
+     - 512, DAC above
+     - 512, DAC below
+     - 1023
+     - droop_mv
+     - vf under VDDA
+   * - tt
+     - -40 C
+     - +0.384
+     - +0.167
+     - +0.207
+     - -0.072
+     - 0.384
+     - 39 mV
+   * - tt
+     - 105 C
+     - +0.235
+     - +0.039
+     - +0.053
+     - -0.226
+     - 0.235
+     - 46 mV
+   * - ss_cold
+     - -40 C
+     - +0.272
+     - +0.149
+     - +0.135
+     - -0.114
+     - 0.272
+     - 36 mV
+   * - ss_cold
+     - 105 C
+     - +0.219
+     - -0.041
+     - -0.034
+     - -0.259
+     - 0.259
+     - 32 mV
+   * - ff_hot
+     - -40 C
+     - +0.676
+     - +0.342
+     - +0.392
+     - +0.513
+     - **0.676**
+     - 52 mV
+   * - ff_hot
+     - 105 C
+     - +0.530
+     - +0.212
+     - +0.238
+     - -0.024
+     - **0.530**
+     - 66 mV
+
+The slow-hot crossing (ss_cold at 105 C) meets the limit with 0.26 mV. The fast corner
+misses it at both temperatures, with code 0 the worst held code there (note 4 below). The
+held codes start within 3.2 mV of ideal at every corner run, which is the sample gate's
+pedestal and the buffer's kickback together.
+
+Command: ``signoff sim CONFIG hold --corner C --at temp=-40,105``.
+
+Supply ripple
+-------------
+
+``bench/ripple.sp`` puts 50 mV at 100 kHz on VDDA after the gate has sampled code 512
+from the real DAC at 3 us. The gate then stays open, so the hold node floats as it does
+in a line and VDDA reaches it through the gate's own coupling, while the buffer drives the
+panel ladder through a closed out_a. ``measure/ripple.py`` takes the 100 kHz amplitude on
+VDDA and at the far end over the last three whole periods (13.5 to 43.5 us) and prints
+20 log10 of their ratio as ``ripple_psrr_db``. The row holds at ff_hot, where the hold
+node's leakage and the supply are highest, and the .ac rejection row covers every corner.
+
+.. list-table:: Rejection at 100 kHz (dB)
+   :header-rows: 1
+
+   * - corner
+     - transient (ripple_psrr_db)
+     - .ac (psrr_db), same netlists
+   * - tt
+     - 59.7
+     - not run
+   * - ss_cold
+     - 60.1
+     - not run
+   * - ff_hot
+     - 60.5
+     - 60.4
+
+At ff_hot the transient and the .ac run agree within 0.1 dB, so the .ac figure's bench
+tie of 1 Gohm does not flatter it. The tt and ss_cold transients were run once for the
+record, outside the row.
+
+Commands: ``signoff sim CONFIG ripple --corner C`` and
+``signoff sim CONFIG psrr --corner ff_hot``.
+
+Wake at the end of a VDDA ramp
+------------------------------
+
+``bench/wake_ramp.sp`` ramps VDDA from 0 to the corner's value in 10 us with both
+references held (0.3 V and 4.2 V through 2 ohm), and ``en`` rises as the ramp ends. The
+sequencer is co-simulated as in the slice bench, so the wake schedule is its own:
+two-clock synchroniser, BIAS for 40 clocks, ARM for 40 clocks, then READY. Reset is
+released 109 clocks before the edge on which READY rises, so the line timer's load falls
+on that very edge and is ignored, and the first line starts 109.5 clocks (5.475 us) after
+READY. That is the worst phase of the RINDA architecture, Line schedule (Wake). The bench
+holds one DAC, four sample gates (three stay open as the DAC's load), one buffer and its
+two columns, the bias and the 16 shifters they use. Code 1023 reaches column 1 first, and
+``wake_us`` runs from ``en`` rising to column 1's far end within 10 mV of 4.1962 V.
+
+.. list-table:: Wake after a VDDA ramp (us from en rising)
+   :header-rows: 1
+
+   * - corner
+     - READY
+     - slot a_1
+     - wake_us
+   * - tt
+     - 4.126
+     - 9.601
+     - 10.31
+   * - ss_cold
+     - 4.126
+     - 9.601
+     - 10.30
+   * - ff_hot
+     - 4.126
+     - 9.601
+     - 10.30
+   * - ss_cold at 105 C (schematic rinda_buf)
+     - 4.126
+     - 9.601
+     - 10.34
+
+The column's last 10 mV take 0.70 to 0.74 us after its switch closes, set mostly by the
+panel ladder rather than the buffer, so the corners differ little. The slice bench reads
+10.22 us at tt because its first line comes two clocks earlier (note 3 below).
+
+Command: ``signoff sim CONFIG wake_ramp --corner C`` (and ``--at temp=105`` at ss_cold).
+
+Mismatch at the corners
+-----------------------
+
+The chain bench (``bench/chain.sp``) ran 30 fixed-seed mismatch samples at ss_cold and at
+ff_hot against the uniformity limit of +/-24 mV on mean +/- 3 sigma.
+
+.. list-table:: Mid-code far end minus 2.25 V, 30 samples (mV)
+   :header-rows: 1
+
+   * - corner
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+   * - ss_cold
+     - +0.32
+     - 4.29
+     - -12.57
+     - +13.20
+   * - ff_hot
+     - +0.79
+     - 4.28
+     - -12.04
+     - +13.61
+
+Commands: ``signoff sim CONFIG chain --corner ss_cold --samples 30`` and the same at
+ff_hot. A sample takes about 22 s (ss_cold) to 28 s (ff_hot) of ngspice time.
+
+Design failures
+---------------
+
+1. **A stiff DAC stand-in took 52 mV off a held 1023.** The first hold bench (with the
+   rinda_sh that has no main-gate dummies and the schematic rinda_buf) fed each gate from a
+   source through 2 kohm that moved to the next code 25 ns after the samp line fell
+   at its buf_2, as the sequencer moves the code. At ss, 105 C with high passives the fine
+   gate opened 25.4 ns after that edge (23 ns after rinda_sh's own samp input), so the stiff
+   source still reached the node through it, and code 1023 was held at 4.144 V. With the
+   real DAC the next code comes after the shifter and bit-line delays and rises with the
+   DAC's own settling, and the held error is -1.4 mV. Fix: the hold bench runs the real
+   DAC. Note that at this crossing the fine gate opens only a few ns before the real DAC's
+   output starts to move.
+2. **A harmonic leaked into the ripple amplitude.** The first fit of ``measure/ripple.py``
+   had a quadratic baseline and the tone alone. A second harmonic of ten times the tone's
+   size moved the amplitude by 14%, because a harmonic is not orthogonal to the baseline
+   terms. Fix: the fit holds the second and third harmonics and a cubic baseline. A slow
+   exponential of fifty times the tone now moves it by 1.4%.
+3. **The slice bench's wake is two clocks short of the worst.** With reset at 100 ns and
+   ``en`` at 1.49 us, READY rises two clocks after a load, so the first line starts
+   107.5 clocks after READY instead of 109.5 (0.1 us). This was seen in a co-simulation of
+   the sequencer alone with the slice bench's sources. The wake-ramp bench places the load
+   on READY's own edge.
+4. **Droop of 0.68 mV at ff_hot, -40 C, against 0.5 mV.** After each sample the drivers of
+   rinda_sh charge the gates that sit on the filtered rail (main and fine pMOS gates, the
+   nMOS dummies' gates) from C_f once the bypass has turned off, so vf falls 32 to 66 mV
+   under VDDA. Through the line it recovers through R_f (17 mV over the line at ff_hot,
+   -40 C), and those gates couple 2% (code 512) to 4.4% (code 0, where the nMOS dummies'
+   channels are on) of the recovery into the floating node, upwards at every code. These
+   coupling figures come from a hand run of an earlier version of the bench at ff_hot,
+   -40 C (the schematic rinda_buf, code 1023 in slot 1 of line 3), which saved vf and the
+   hold nodes. Leakage is not the cause, since the droop is larger cold than hot. Hand
+   runs of the bench with the rinda_sh that has no dummies at its main gate show how the
+   droop at ff_hot splits:
+
+   .. list-table:: droop_mv at ff_hot (mV), bench/hold.sp with each rinda_sh
+      :header-rows: 1
+
+      * - rinda_sh
+        - -40 C
+        - 105 C
+        - vf under VDDA at -40 C
+      * - no main-gate dummies
+        - 0.579
+        - 0.305
+        - 34 mV
+      * - main-gate dummies
+        - 0.676
+        - 0.530
+        - 52 mV
+
+   The main gate's dummies deepen vf's sag and put one more vf-driven gate on the hold
+   node, yet the rinda_sh without them misses too at code 0 when cold. With the schematic
+   rinda_buf, the earlier version of the bench read 0.40 mV there, so the extracted buffer
+   adds about 0.2 mV at code 0 when cold, for a reason not found yet. The fix belongs to
+   rinda_sh: less charge drawn from vf after the bypass opens, for example a bypass that
+   stays on until the last driver has switched, or fewer vf-driven gates on the hold node.
+   No fix is in yet, and the row stands as missed at ff_hot. Note that between lines, when
+   no load comes, the node floats until vf has recovered completely, and the same coupling
+   then gives about 2 mV at code 0 at ff_hot (an estimate, not run).
+5. **The first line is not a running line.** At tt, 105 C (schematic rinda_buf) the
+   filtered rail after the first sample stood 21 mV above its level after the second,
+   because in the first line the DAC was already at the sampled code and did not swing
+   during the window. The bench now judges vf's running level on gate 2, whose history
+   before its slot is the same in lines 2 and 3, and the droop windows start from line 2.
+6. **The droop window caught the buffer's kickback.** The first windows started 75 ns
+   after the gate opened. At ss, 105 C the DAC swings from code 1023 to 512 during gate 4's
+   sample, the buffer follows the hold node's excursion and recovers over about 0.2 us, and
+   its input pulled the floating node by up to 1.4 mV on the way (0.48 mV left at the window's
+   start, read as droop). Fix: each window starts 0.5 us after its gate opened, and the
+   kickback stays with its own term of the drive budget.
