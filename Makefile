@@ -5,6 +5,7 @@
 #   make bench B=NAME [C=CORNER]   one bench at one corner while working
 #   make gds          the drawn buffer's GDS from its klayout.db script (build/gds/)
 #   make layout-png   the layout picture doc/rinda_buf_layout.png from that GDS
+#   make crossings    each block's shortest bench at the crossings, once outside CI
 # Needs: ngspice 45 with XSPICE d_cosim, Icarus Verilog, python3 with numpy and pytest,
 # the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`.
 SHELL := /bin/bash
@@ -12,7 +13,7 @@ PYTHON ?= python3
 CONFIG := signoff/rinda.toml
 C ?= tt
 
-.PHONY: all cosim gds layout-png slice bench test test-measure test-seq signoff clean
+.PHONY: all cosim gds layout-png crossings slice bench test test-measure test-seq signoff clean
 
 all: cosim
 
@@ -35,6 +36,20 @@ slice: cosim gds
 
 bench: cosim gds
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# crossings of the specification's ranges, outside CI; logs in build/crossings
+CROSSINGS := bench/crossings.toml
+CROSS_BENCHES := dacstep shped loop bias lsdelay
+
+crossings: cosim gds
+	mkdir -p build/crossings
+	for b in $(CROSS_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$b --corner ss_cold --at temp=105 -j 1 > build/crossings/$$b.ss_hot.log 2>&1; \
+	  signoff sim $(CROSSINGS) $$b --corner ss_cold --at vdd=5.5 -j 1 > build/crossings/$$b.ss_cold_5v5.log 2>&1; \
+	  signoff sim $(CROSSINGS) $$b --corner ff_hot --at vdd=4.5 -j 1 > build/crossings/$$b.ff_hot_4v5.log 2>&1; \
+	  signoff sim $(CROSSINGS) $$b --corner tt_rlow -j 1 > build/crossings/$$b.tt_rlow.log 2>&1; \
+	  signoff sim $(CROSSINGS) $$b --corner tt_rhigh -j 1 > build/crossings/$$b.tt_rhigh.log 2>&1; \
+	done; grep -h '^row' build/crossings/*.log
 
 test-measure:
 	$(PYTHON) -m pytest -q measure/tests

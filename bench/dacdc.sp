@@ -1,19 +1,8 @@
-* dacdc: DC bench of rinda_dac (RINDA design review R1, R11; RINDA architecture, Budgets:
-* Drive). References through 2 ohm, bit inputs at the level shifters' levels (0 / vdd)
-* through 1 kohm, bias lines from rinda_bias. One operating point a code (the DAC holds no
-* state, so an operating point that falls back to a transient still settles to the same
-* answer; each is checked for a sane output before it is used).
-* Prints: err_cC_mv (dac_out minus 0.3 + 3.9*C/1024 V) at codes 0 15 16 511 512 1008 1023,
-* dc_err_mv (worst |err|), dc_own_err_mv (worst error against the DAC's own reference pins,
-* v(vrefl) + C/1024 (v(vrefh) - v(vrefl)), so without the bench's 2 ohm source drops but
-* with the VREFH switch's), and the drive budget's terms where they peak:
-*   ref_drop_mv   string current x 2 ohm (each reference source)
-*   sw_drop_mv    drop across the VREFH power-down switch
-*   di_ua         worst sub-string mismatch current: source, or sink plus its cascode's
-*                 impact-ionisation current (which leaves VL too), minus V_sub/R_sub
-*   sel_drop_mv   worst drop that current leaves across a 6-bit selector (bus minus tap)
-*   i_string_ua   string current; i_sleep_ref_ua (VREFH and VREFL sources) and
-*   i_sleep_vdda_ua (the DAC's VDDA) with ref_en low and the bias disabled.
+RINDA DAC DC bench: error at codes 0 15 16 511 512 1008 1023 and the drive-budget terms
+* One operating point a code. The DAC holds no state, so an operating point that falls back
+* to a transient still settles to the same answer, and each is checked for a sane output.
+
+* supplies, references through 2 ohm, enables
 Vdda vdda 0 {vdd}
 Vrh vrhs 0 4.2
 Rrh vrhs vrefh 2
@@ -23,9 +12,10 @@ Ven ens 0 {vdd}
 Renb ens ren 1k
 Venb enbs 0 0
 Renbb enbs renb 1k
-* the bias runs from its own copy of VDDA, so i_sleep_vdda_ua is the DAC's alone
 Vddb vddb 0 {vdd}
 Xb ren renb vddb 0 vbn vbp rinda_bias
+
+* the DAC, bit lines at VDDA levels through 1 kohm
 Xd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9
 + ren renb vrefh vrefl vbn vbp vdda 0 dac_out rinda_dac
 Vd0 d0s 0 0
@@ -110,18 +100,18 @@ echo "err_c0_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
 end
-let irep = (@m.xd.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
-let isub = 16*(v(xd.vh) - v(xd.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
-let dih = @m.xd.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
-let dil = @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
+let irep = (@m.xd.xcore.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let isub = 16*(v(xd.xcore.vh) - v(xd.xcore.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
+let dih = @m.xd.xcore.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
+let dil = @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
 if abs(dih) > abs(didi)
   let didi = dih
 end
 if abs(dil) > abs(didi)
   let didi = dil
 end
-let sh = (v(xd.vh) - v(xd.t1))*1000
-let sl = (v(xd.vl) - v(vrefl))*1000
+let sh = (v(xd.xcore.vh) - v(xd.xcore.t1))*1000
+let sl = (v(xd.xcore.vl) - v(vrefl))*1000
 if abs(sh) > abs(seld)
   let seld = sh
 end
@@ -162,18 +152,18 @@ echo "err_c15_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
 end
-let irep = (@m.xd.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
-let isub = 16*(v(xd.vh) - v(xd.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
-let dih = @m.xd.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
-let dil = @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
+let irep = (@m.xd.xcore.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let isub = 16*(v(xd.xcore.vh) - v(xd.xcore.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
+let dih = @m.xd.xcore.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
+let dil = @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
 if abs(dih) > abs(didi)
   let didi = dih
 end
 if abs(dil) > abs(didi)
   let didi = dil
 end
-let sh = (v(xd.vh) - v(xd.t1))*1000
-let sl = (v(xd.vl) - v(vrefl))*1000
+let sh = (v(xd.xcore.vh) - v(xd.xcore.t1))*1000
+let sl = (v(xd.xcore.vl) - v(vrefl))*1000
 if abs(sh) > abs(seld)
   let seld = sh
 end
@@ -214,18 +204,18 @@ echo "err_c16_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
 end
-let irep = (@m.xd.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
-let isub = 16*(v(xd.vh) - v(xd.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
-let dih = @m.xd.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
-let dil = @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
+let irep = (@m.xd.xcore.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let isub = 16*(v(xd.xcore.vh) - v(xd.xcore.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
+let dih = @m.xd.xcore.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
+let dil = @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
 if abs(dih) > abs(didi)
   let didi = dih
 end
 if abs(dil) > abs(didi)
   let didi = dil
 end
-let sh = (v(xd.vh) - v(xd.t2))*1000
-let sl = (v(xd.vl) - v(xd.t1))*1000
+let sh = (v(xd.xcore.vh) - v(xd.xcore.t2))*1000
+let sl = (v(xd.xcore.vl) - v(xd.xcore.t1))*1000
 if abs(sh) > abs(seld)
   let seld = sh
 end
@@ -266,18 +256,18 @@ echo "err_c511_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
 end
-let irep = (@m.xd.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
-let isub = 16*(v(xd.vh) - v(xd.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
-let dih = @m.xd.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
-let dil = @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
+let irep = (@m.xd.xcore.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let isub = 16*(v(xd.xcore.vh) - v(xd.xcore.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
+let dih = @m.xd.xcore.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
+let dil = @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
 if abs(dih) > abs(didi)
   let didi = dih
 end
 if abs(dil) > abs(didi)
   let didi = dil
 end
-let sh = (v(xd.vh) - v(xd.t32))*1000
-let sl = (v(xd.vl) - v(xd.t31))*1000
+let sh = (v(xd.xcore.vh) - v(xd.xcore.t32))*1000
+let sl = (v(xd.xcore.vl) - v(xd.xcore.t31))*1000
 if abs(sh) > abs(seld)
   let seld = sh
 end
@@ -318,18 +308,18 @@ echo "err_c512_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
 end
-let irep = (@m.xd.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
-let isub = 16*(v(xd.vh) - v(xd.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
-let dih = @m.xd.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
-let dil = @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
+let irep = (@m.xd.xcore.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let isub = 16*(v(xd.xcore.vh) - v(xd.xcore.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
+let dih = @m.xd.xcore.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
+let dil = @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
 if abs(dih) > abs(didi)
   let didi = dih
 end
 if abs(dil) > abs(didi)
   let didi = dil
 end
-let sh = (v(xd.vh) - v(xd.t33))*1000
-let sl = (v(xd.vl) - v(xd.t32))*1000
+let sh = (v(xd.xcore.vh) - v(xd.xcore.t33))*1000
+let sl = (v(xd.xcore.vl) - v(xd.xcore.t32))*1000
 if abs(sh) > abs(seld)
   let seld = sh
 end
@@ -370,18 +360,18 @@ echo "err_c1008_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
 end
-let irep = (@m.xd.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
-let isub = 16*(v(xd.vh) - v(xd.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
-let dih = @m.xd.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
-let dil = @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
+let irep = (@m.xd.xcore.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let isub = 16*(v(xd.xcore.vh) - v(xd.xcore.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
+let dih = @m.xd.xcore.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
+let dil = @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
 if abs(dih) > abs(didi)
   let didi = dih
 end
 if abs(dil) > abs(didi)
   let didi = dil
 end
-let sh = (v(xd.vh) - v(xd.t64))*1000
-let sl = (v(xd.vl) - v(xd.t63))*1000
+let sh = (v(xd.xcore.vh) - v(xd.xcore.t64))*1000
+let sl = (v(xd.xcore.vl) - v(xd.xcore.t63))*1000
 if abs(sh) > abs(seld)
   let seld = sh
 end
@@ -422,18 +412,18 @@ echo "err_c1023_mv = $&err"
 if abs(err) > worst
   let worst = abs(err)
 end
-let irep = (@m.xd.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
-let isub = 16*(v(xd.vh) - v(xd.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
-let dih = @m.xd.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
-let dil = @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
+let irep = (@m.xd.xcore.xmrc0.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xd.xcore.xmrc3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let isub = 16*(v(xd.xcore.vh) - v(xd.xcore.vl))*irep/(v(xd.p_top) - v(xd.p_bot))
+let dih = @m.xd.xcore.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id] - isub
+let dil = @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xd.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[isub] - isub
 if abs(dih) > abs(didi)
   let didi = dih
 end
 if abs(dil) > abs(didi)
   let didi = dil
 end
-let sh = (v(xd.vh) - v(xd.t64))*1000
-let sl = (v(xd.vl) - v(xd.t63))*1000
+let sh = (v(xd.xcore.vh) - v(xd.xcore.t64))*1000
+let sl = (v(xd.xcore.vl) - v(xd.xcore.t63))*1000
 if abs(sh) > abs(seld)
   let seld = sh
 end
@@ -442,7 +432,7 @@ if abs(sl) > abs(seld)
 end
 let istr = -i(vrh)
 let rdrop = istr*2*1000
-let swd = (v(vrefh) - v(xd.t64))*1000
+let swd = (v(vrefh) - v(xd.xcore.t64))*1000
 let istrua = istr*1e6
 let diua = didi*1e6
 if bad > 0
@@ -460,14 +450,6 @@ echo "sw_drop_mv = $&swd"
 echo "i_string_ua = $&istrua"
 echo "di_ua = $&diua"
 echo "sel_drop_mv = $&seld"
-* sleep: ref_en low and the bias disabled, code 512
-alter ven dc = 0
-alter venb dc = $&vv
-op
-let isr = (abs(i(vrh)) + abs(i(vrl)))*1e6
-let isv = abs(i(vdda))*1e6
-echo "i_sleep_ref_ua = $&isr"
-echo "i_sleep_vdda_ua = $&isv"
 rusage all
 .endc
 .end

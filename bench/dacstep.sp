@@ -1,22 +1,8 @@
-* dacstep: one DAC slot at a time through real level shifters, the whole rinda_dac and
-* four rinda_sh (RINDA architecture, Benches and rows: dacstep; design review R3, R4, R6,
-* R12). Code and samp lines come from sky130_fd_sc_hd__buf_2 cells on their own VDDD
-* source (as the sequencer's output cells), fed through 100 ohm with 100 ps edges, into
-* rinda_ls; references through 2 ohm. dac_out carries four rinda_sh: sh1 samples in every
-* slot, sh2..sh4 hold (their samp line low).
-* Slots start every 200 ns from 200 ns with codes 1023 0 16 512 256 768 256 (from 0):
-* the steps 0->1023->0, 16->512 and 256<->768. In each slot the code and samp rise
-* together at the slot start and samp falls 75 ns later (the 75 ns window); the code is
-* then held to the slot's end, so the settled dac_out of that code is known there.
-* Prints (each the worst over the slots, and per slot):
-*   residue_mv   dac_out 1 ns before sh1's samp line (its shifter's output) falls, i.e.
-*                at the end of the window less the shifter's delay, minus dac_out
-*                settled at the slot's end: the DAC's own settling residue
-*   pedestal_mv  sh1's held voltage at the slot's end minus dac_out at that same instant
-*                (what the gate's opening adds, including the DAC's recovery from the
-*                main gate's charge while the fine gate is still closed)
-*   hold_err_mv  sh1's held voltage minus settled dac_out (the two together)
-* A measure that fails leaves its preset -1 s and the figures print 999.
+RINDA DAC step bench: one slot at a time through the shifters, rinda_dac and four rinda_sh
+* Slots of 200 ns from 200 ns carry codes 1023 0 16 512 256 768 256. sh1 samples for 75 ns
+* in each, and the code then holds to the slot's end so the settled dac_out is known there.
+
+* supplies, references through 2 ohm
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vdrv vdrv 0 {vddd}
@@ -24,11 +10,14 @@ Vrh vrhs 0 4.2
 Rrh vrhs vrefh 2
 Vrl vrls 0 0.3
 Rrl vrls vrefl 2
-* static enables through their own shifters: ref_en and the bias enable high, hold low
+
+* enables high and the held gates' samp low, through their own shifters
 Vone one 0 {vddd}
 Xen one vddd vdda 0 en enb rinda_ls
 Vzero zero 0 0
 Xhl zero vddd vdda 0 samph samphb rinda_ls
+
+* bias, DAC and four sample gates
 Xb en enb vdda 0 vbn vbp rinda_bias
 Xd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9
 + en enb vrefh vrefl vbn vbp vdda 0 dac_out rinda_dac
@@ -36,6 +25,8 @@ Xs1 dac_out samp1 vrefh vdda 0 hold1 rinda_sh
 Xs2 dac_out samph vrefh vdda 0 hold2 rinda_sh
 Xs3 dac_out samph vrefh vdda 0 hold3 rinda_sh
 Xs4 dac_out samph vrefh vdda 0 hold4 rinda_sh
+
+* code bits and samp from the sequencer's output cells through 100 ohm
 Vc0 c0s 0 pwl(0 0 200n 0 200.1n {1*vddd} 400n {1*vddd} 400.1n 0)
 Rc0 c0s c0a 100
 Xbc0 c0a 0 0 vdrv vdrv c0 sky130_fd_sc_hd__buf_2
@@ -84,6 +75,10 @@ Xlsp sp vddd vdda 0 samp1 samp1b rinda_ls
 set num_threads=1
 save dac_out hold1 samp1
 tran 0.2n 1600n
+
+* each slot, then the worst
+* residue is dac_out 1 ns before sh1's samp falls less its settled value, the pedestal is
+* sh1's held voltage at the slot's end less that dac_out, hold_err the two together
 let ha = @vdda[dc]/2
 let rw = 0
 let pw = 0
@@ -264,6 +259,8 @@ end
 if abs(p) > pw
   let pw = abs(p)
 end
+
+* a failed measure prints 999
 if bad > 0
   echo "residue_mv = 999"
   echo "pedestal_mv = 999"

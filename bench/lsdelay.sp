@@ -1,17 +1,18 @@
-* lsdelay: delay and leakage of rinda_ls (RINDA architecture, Blocks and ports: rinda_ls).
-* The input comes from a sky130_fd_sc_hd__buf_2 on its own VDDD source (as the sequencer's
-* output cells in the slice), itself fed from a 100 ohm, 100 ps source. Each output is
-* loaded with 50 fF of wire plus the input of a g5v0d10v5 inverter (nMOS W 2 L 0.5, pMOS
-* W 4 L 0.5, as the next stage's driver). Prints
-*   ls_delay_ns  worst of in->out and in->outb, both edges (50 % of VDDD to 50 % of VDDA)
-*   ls_leak_na   worst rest current from VDDA plus VDDD, with in low and with in high
+RINDA level-shifter bench: delay and leakage of rinda_ls
+* The input comes from a sky130_fd_sc_hd__buf_2 on its own VDDD, itself fed through 100 ohm.
+* Each output carries 50 fF of wire and the input of a W 2/4 inverter, as the next driver.
+
+* supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vdrv vdrv 0 {vddd}
-* in rises at 20 ns and falls at 220 ns; leakage windows 170-200 ns (high), 370-400 ns (low)
+
+* in rises at 20 ns and falls at 220 ns, leakage read at 170-200 ns and 370-400 ns
 Vsrc src 0 pwl(0 0 20n 0 20.1n {vddd} 220n {vddd} 220.1n 0)
 Rsrc src a 100
 Xdrv a 0 0 vdrv vdrv in sky130_fd_sc_hd__buf_2
+
+* shifter and its loads
 Xdut in vddd vdda 0 out outb rinda_ls
 Cw out 0 50f
 Cwb outb 0 50f
@@ -23,8 +24,8 @@ XLbp ldb outb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 set num_threads=1
 save in out outb vdda vddd i(Vdda) i(Vddd)
 tran 10p 400n
-* thresholds from the supplies; a measure that fails keeps its 1 s preset and so reports
-* an obviously failing delay (1e9 ns)
+* delays from 50% of VDDD to 50% of VDDA
+* A measure that fails keeps its 1 s preset, so the delay reads 1e9 ns.
 let hd = v(vddd)[0] / 2
 let ha = v(vdda)[0] / 2
 let d_or = 1

@@ -1,23 +1,12 @@
 RINDA startup bench: bias start-up after enable and after a VDDA ramp
-* The whole slice with steady control lines (code 512, gates and switches open).
-* 0.5-10.5 us: VDDA ramps from 0 to its corner value in 10 us with every enable high and
-* the references held at 0.3 V and 4.2 V through 2 ohm (RINDA architecture, Budgets:
-* Start-up). 16 us: the enables fall (bias to its zero-current state); 18 us: they rise.
-* The bias current is the drain current of the vbn diode N1 of rinda_bias.
-* Figures:
-*   t_start_us          worst of: ramp end to bias current within 5% of its settled value,
-*                       and enable to within 5% (startup row)
-*   t_start_ramp_us, t_start_en_us   the two cases
-*   ramp_fwd_mv         worst forward bias seen on the junctions probed during the ramp:
-*                       sample-gate pMOS diffusions (hold and dac_out side) against their
-*                       n-well on VREFH, and columns 1 and 8 against VDDA (output-switch
-*                       pMOS n-wells)
-*   ramp_vdda_sink_ua   largest 100 ns average of the current flowing into the VDDA source,
-*                       0.1-16 us (a path from VREFH into VDDA shows here; 0 or less is
-*                       none)
+* The whole slice at code 512 with its gates and switches open. VDDA ramps over 0.5-10.5 us
+* with every enable high and the references held, the enables fall at 16 us and rise at 18 us.
+* The bias current is the drain current of rinda_bias's vbn diode.
 .include $ROOT/analog/rinda_slice.spice
 .include $ROOT/bench/static_ctl.spice
 .include $ROOT/bench/panel.spice
+
+* supplies, references held through 2 ohm
 Vdda vdda 0 PWL(0 0 0.5u 0 10.5u {vdd})
 Vddd vddd 0 {vddd}
 Vseq vddd_seq 0 {vddd}
@@ -25,6 +14,8 @@ Vrh vrh_s 0 4.2
 Rrh vrh_s vrefh 2
 Vrl vrl_s 0 0.3
 Rrl vrl_s vrefl 2
+
+* slice and its panels
 Xctl dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 samp1 samp2 samp3 samp4
 + outa1 outa2 outa3 outa4 outb1 outb2 outb3 outb4 ref_en buf_en bias_en vddd_seq 0
 + static_ctl code=512 samp=0 outa=0 outb=0 ref=1 buf=1 bias=1 t_on=10n t_off=16u t_on2=18u
@@ -38,6 +29,7 @@ Xpanels col1 col2 col3 col4 col5 col6 col7 col8 far1 far2 far3 far4 far5 far6 fa
 .save v(vrefh)
 .save v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(col8)
 .control
+set num_threads=1
 tran 5n 22u 0 20n
 let ib = @m.xs.xbias.xn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 meas tran ib_ramp find @m.xs.xbias.xn1.msky130_fd_pr__nfet_g5v0d10v5[id] at=15.9u
@@ -103,11 +95,9 @@ echo "t_start_us = $&ts"
 echo "t_start_ramp_us = $&ts_ramp"
 echo "t_start_en_us = $&ts_en"
 echo "ramp_fwd_mv = $&fwd"
-* current into the VDDA source, averaged over each 100 ns from 0.1 us to 16 us: a path
-* from VREFH into VDDA is a lasting current and shows in the averages, while the enables'
-* edges at 10 ns (displacement current) and the integrator's point-to-point ringing of a
-* few uA on the shifters' supply current (seen while VDDA is still 0) do not
-* (the VDDA current on a uniform 5 ns grid, then the mean of each 20 points: 100 ns)
+* current into the VDDA source, each 100 ns mean from 0.1 us to 16 us
+* A path from VREFH into VDDA lasts and shows in the means, while the enable edges and the
+* integrator's ringing on the shifters' supply current while VDDA is still 0 do not.
 linearize i(vdda)
 let iv = i(vdda)
 let n = length(iv)
@@ -119,7 +109,6 @@ while k lt 20
   let k = k + 1
 end
 let avg100 = acc/20
-* windows starting from 0.1 us (index 20) to those ending by 16 us (index 3180)
 let sink = 1e6*vecmax(avg100[20,3180])
 echo "ramp_vdda_sink_ua = $&sink"
 rusage all

@@ -1,14 +1,12 @@
 RINDA design review
 ===================
 
-The plan (RINDA architecture) was reviewed before any circuit was designed; the findings
-and their fixes are in the RINDA design review (its table, R1 to R12). A second review
-of the plan (issue 4 of the tracker, cases S1 to S4 below) was read against this first
-circuit. This table carries each finding forward: its failing case, severity, the fix or
-the reason for none, and the test or run that covers it now. A run named here is a
-``signoff sim`` or ``signoff run`` of this project on the schematic (no layout is drawn
-yet), at the corner given; "pending" names what a later issue builds, and each such item
-stands in ``signoff/pending`` or in the closing list of the README.
+The plan was reviewed before any circuit was designed (findings R1 to R12), read again
+against the first circuit (S1 to S4), and the first slice on transistors was reviewed
+from its netlists and a clean-clone sign-off run (V1 to V5). Each finding keeps its
+failing case, severity, fix or the reason for none, and the test or run that covers it.
+A run named here is a ``signoff sim`` or ``signoff run`` of this project at the corner
+given. Figures say whether they come from the schematic or the extracted buffer.
 
 First review of the plan
 ------------------------
@@ -28,7 +26,7 @@ First review of the plan
      - blocks drive, gray_inl
      - Current-fed sub-string (floating-resistor scheme): source into VH's end, sink at
        VL's end, V_seg/R_b each from a replica string held at the references by two servo
-       amplifiers (second review S2), so the selectors carry only the mismatch current.
+       amplifiers (S2), so the selectors carry only the mismatch current.
      - ``dacdc`` bench (DC error at codes 0 15 16 511 512 1008 1023, mismatch current
        ``di_ua``) at tt, ss_cold, ff_hot: dc_own_err_mv (against the DAC's own reference pins) 0.56 / 0.42 / 0.78 mV at tt / ss_cold / ff_hot, row dac_dc met; against the ideal code voltages, with the bench's 2 ohm source drops inside, dc_err_mv 1.51 / 1.27 / 1.84 mV; di_ua 0.19 / 0.15 / 0.26 uA (under 2% of I_b), closing CI run of 2026-12-22 (schematic). gray_inl: pending (the model,
        step 3).
@@ -124,8 +122,8 @@ First review of the plan
      - ``dacstep`` steps 256 <-> 768 at three corners and both temperature ends:
        residue_mv at most 0.112 mV over all steps, corners and both temperatures, closing CI run of 2026-12-22 (schematic); a scratch run with ideal 2 ns code edges read 0.63 mV on 16->512 at ss/105 C/4.5 V (doc/notes_dac.rst).
 
-Second review of the plan (issue 4)
------------------------------------
+Review of the plan against the first circuit
+--------------------------------------------
 
 .. list-table::
    :header-rows: 1

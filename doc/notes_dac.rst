@@ -1,279 +1,346 @@
-rinda_dac: design notes (first cut)
-===================================
+DAC, sample gate, level shifter and bias
+========================================
 
-What it is (``analog/rinda_dac.spice``, 488 MOSFETs, 64 + 16 + 256 res_high_po, three
-cap_mim_m3_1 per servo side, one on the VDDA-ramp well). References: RINDA architecture, Blocks and ports
-(rinda_dac) and Budgets (Drive, DAC settling, Gray levels, Power, Sleep); RINDA design
-review R1, R2, R3, R6, R8, R11, R12.
+The DAC (``analog/rinda_dac.spice``) is a two-stage resistor string. A 64-segment main
+string from VREFL to a pMOS power-down switch at VREFH gives the coarse taps. Two 6-bit
+selectors put tap U on the VL bus and tap U+1 on the VH bus (U = code[9:4]), and a
+16-segment sub-string between them is tapped by a 4-bit selector onto dac_out. The
+sub-string is current-fed: a cascoded pMOS source drives its VH end and a cascoded nMOS sink
+its VL end, each carrying V_seg/R_b, so the selectors carry only the mismatch current and
+their resistance drops out of the transfer. The source and sink are 1:4 copies of a replica
+string whose ends two servo amplifiers hold at VREFH and VREFL. All figures below come from
+the schematic (no layout of these blocks is drawn). In the commands, CONFIG is the
+project's sign-off configuration with the servo and shped rows.
 
-- Main string: 64 x res_high_po w=20 l=6.4 (125 ohm at tt: 17 ohm head, 108 ohm body),
-  tap 0 = VREFL, tap 64 behind the VREFH power-down switch: 8 x pfet W=1000 L=0.5 in
-  parallel (the model's W bins stop below 7500 um), n-wells on VREFH, 7 ohm each at ss,
-  105 C, Vsg 4.2 V, so 0.87 ohm; driven from ref_enb through two VDDA inverters.
-- 6-bit selectors (VL = tap U, VH = tap U+1, U = code[9:4]), 3 devices high, pre-decoded
-  in 2-bit groups. Quarter 0 (0.3-1.3 V) nMOS only, quarter 3 (3.2-4.2 V) pMOS only,
-  quarters 1-2 nMOS and pMOS in parallel. nMOS W=4, pMOS W=8 (quarter 3 pMOS W=16), L=0.5.
-  pMOS wells on VREFH.
-- Sub-string: 16 x res_high_po w=4 l=2.575 (312.5 ohm, R_b = 5 kohm), current-fed: a
-  cascoded pMOS source into VH's end, a cascoded nMOS sink at VL's end, each copied 1:4
-  from a replica string of 256 identical units (80 kohm, 48.8 uA at tt) whose ends two
-  servo OTAs (A1 nMOS-input at VREFH, A2 pMOS-input at VREFL, 10 uA tails from two vbn/vbp
-  units, Miller capacitor of about 1.9 pF each) hold at VREFH and VREFL. Units pMOS W=200 L=2, nMOS
-  W=80 L=2 (weak inversion); cascodes pMOS W=100 L=1, nMOS W=40 L=1; cascode gates from
-  Sooch-type bias stacks (diode at the cascode's density over a triode device), separate
-  ones for the replica and the output.
-- 4-bit selector: transmission gates (nMOS W=4, pMOS W=8, L=0.5), 2 devices high.
-- Bit-line drivers: NAND2 (active-low line) + inverter (active-high line) per one-hot
-  line, from d/db at VDDA.
-- ref_en low: switch open, A1/A2 outputs clamped to their off rails, OTA tails and the
-  cascode-bias currents cut by series switches.
-- VDDA-ramp protection (failure 8): the VH-end output cascode Mcp and its bias stack sit in
-  a well nwh = max(VDDA, VREFH): Mws2 (VREFH -> nwh, gate VDDA) and Mws1 (VDDA -> nwh,
-  gate ck) with 2 pF MIM to VDDA; ck from a comparator (Mca diode on VDDA, Mcb source on
-  VREFH, W=20 L=2, one vbn unit each) is high while VREFH > VDDA; then Mvg pulls vcpo to
-  nwh (Mcp blocks vh), Mobe2 cuts the vcpo sink, and Mxc clamps xs to VDDA.
+rinda_dac
+---------
 
-Why servo amplifiers and not a plain mirror (second plan review, issue 4, case 2): a
-mirror in series with the replica has no headroom between VREFH and VDDA = 4.5 V. With
-the servos the replica's ends sit exactly on the references and only the source's and
-sink's drain voltages need matching, which the cascodes do.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
 
-Why 256 replica units and a 1:4 copy: the sub-string's segments have 27% head
-resistance and the head has its own corner and no temperature coefficient; a replica of
-64 single 5 kohm resistors would differ in ratio by percents over corners and
-temperature. Identical units keep the ratio exact; 256 (not 1024) keeps the netlist
-small, at 4 x 12 uA of replica current (0.24 mW at 5 V).
+   * - Part
+     - Devices
+     - Sized for
+   * - Main string
+     - 64 x res_high_po w 20 l 6.4 (125 ohm, 17 ohm of it head)
+     - segment sigma about 0.25% with head and body counted
+   * - VREFH switch
+     - 8 x pfet W 1000 L 0.5 in parallel, wells on VREFH
+     - 0.87 ohm at ss, 105 C (the model has no bin at W 7500)
+   * - 6-bit selectors
+     - pre-decoded in 2-bit groups, 3 devices high; nMOS W 4, pMOS W 8 (W 16 in quarter 3)
+     - quarter 0 nMOS only, quarters 1 and 2 both, quarter 3 pMOS only
+   * - Sub-string
+     - 16 x res_high_po w 4 l 2.575 (R_b 5 kohm)
+     - Thevenin about 1.25 kohm
+   * - Sub-string feed
+     - pMOS units W 200 L 2, cascodes W 100 L 1; nMOS units W 80 L 2, cascodes W 40 L 1
+     - weak inversion, drain held 0.1-0.4 V from the rail by Sooch-type cascode biases
+   * - Replica
+     - 256 units equal to the sub-string's (80 kohm), four units each side
+     - ratio exact over corners and temperature
+   * - Servo amplifiers
+     - A1 nMOS input at 4.2 V, A2 pMOS input at 0.3 V, 10 uA tails, Miller 1.9 pF each
+     - phase margin and start-up, see below
+   * - 4-bit selector
+     - transmission gates, nMOS W 4, pMOS W 8, 2 high
+     -
+   * - Bit-line drivers
+     - a NAND2 (active-low line) and an inverter (active-high line) a line, on VDDA
+     - an a-line drives 24 gates (about 0.25 pF) in a few ns at ss, 105 C
 
-Design failures met, cause and fix
-----------------------------------
+Every selector pMOS and the VREFH switch have their n-wells on VREFH. The VH-end output
+cascode, its bias stack and the ramp devices sit in a switched well nwh = max(VDDA, VREFH).
+With ref_en low the VREFH switch is open, the servo outputs are clamped to their off rails,
+and the amplifier tails and cascode biases are cut.
 
-1. VREFH switch as one W=7500 device: ngspice stopped ("could not find a valid model
-   bin"). Cause: the pfet_g5v0d10v5 bins stop below that width (nf does not help). Fix:
-   8 parallel W=1000 instances.
-2. Plain (uncascoded) mirror copies: 7-13% current change between 0.3 V and 4.2 V of
-   drain (ss, 105 C, L=8-16, scratch run clm.sp), about 1.5 uA through a 1-2 kohm
-   selector: 2-3 mV. Fix: cascoded units, replica and output at the same unit drain
-   voltage.
-3. First cascode bias (plain diode) put the unit's drain 0.41 V below VDDA at ss, 105 C:
-   no room within 0.3 V; a wider diode gave 0.05 V (unit in triode). A plain diode in
-   strong inversion against a weak-inversion cascode spreads 0.06-0.3 V over corners.
-   Fix: a Sooch-type stack (diode at the cascode's current density on a triode device):
-   0.10-0.12 V at ss_cold, 0.17 V at tt, 0.2-0.4 V at 105 C.
-4. Full-scale step left a 0.2-0.34 mV tail at 63 ns (ss, 105 C, 4.5 V) decaying over
-   100 ns. Cause: VH/VL's 3.9 V swing kicks the output cascode's gate (channel charge
-   changes as it enters triode at the top); through a shared bias line this moved the
-   replica and both servos, and a 5 uA diode recovers a 1 pF line slowly (slew-limited
-   when the kick turns the diode off). Fix: separate bias stacks for replica and output,
-   output stack at 10 uA, 2 pF MIM on each output cascode line, and cascodes kept at
-   W=100/40 (W=400/200 tried: 0.74 mV tail). Residue now 0.04 mV.
-5. Mid-scale 16->512 step 4.7 mV off at 63 ns (ss, 105 C, 4.5 V; time constant 10 ns).
-   Cause: taps near 2.25 V through a pMOS alone whose well sits on VREFH (about 2 V of
-   back bias). Fix: quarters 1 and 2 pass nMOS and pMOS in parallel. Wider selector
-   devices made it worse (6/12 and 9/18 slower than 4/8: junction and gate charge grow
-   faster than conductance helps); stronger line drivers changed nothing. Quarter 3 pMOS
-   W=16 took 256->768 from 0.53 to 0.18 mV. Left: 16->512 at 0.63 mV (see Misses).
-6. Selector drop of 0.5 mV at code 1008, ff_hot, with the source and sink matched.
-   Cause: impact ionisation in the nMOS sink cascode at about 4 V of drain (0.17 uA, 1.3%
-   of I_b, leaves VL through the selector to the substrate, the model's ``isub``); a
-   longer cascode does not reduce it in this model. Fix so far: quarter-3 pMOS W=16 halves
-   the selector resistance there (drop 0.32 mV). ``di_ua`` in bench/dacdc.sp counts it.
+The block is written as ``rinda_dac`` around ``rinda_dac_core``. The core brings out each
+servo loop's replica end and the amplifier input that senses it (p_top and a1in, p_bot and
+a2in), and ``rinda_dac`` ties each pair, so a testbench can break either loop.
 
-7. Wake: after ref_en rose, dac_out reached 1 mV of its final value only after 2.1 us (tt;
-   the ARM phase is 40 T = 2 us). Cause: the servo loops slew their 1.9 pF Miller
-   capacitors with a 5 uA tail while the replica's ends travel about 4 V. Fix: 10 uA
-   tails (two units): 1.16 us at tt and ss_cold, 0.96 us at ff_hot (scratch enable
-   transients, code 512), no ringing on p_top or gp after 1.3 us; the full-scale step
-   residue is unchanged (0.04 mV at the slow-hot crossing).
+DC error
+~~~~~~~~
 
-8. VDDA ramp with the references held (design review R8; second plan review, case 3):
-   bench/startup.sp read ramp_vdda_sink_ua = 2767 uA at tt (2897 ss_cold, 2713 ff_hot,
-   before). Cause, found with an ammeter per block in a scratch copy of the bench (all of
-   it in the DAC's VDDA pin): with VDDA at 0 the selector pMOS (gates at 0, wells on
-   VREFH) connect vh to the string, and the output cascode Mcp's drain (vh) was p+ in a
-   VDDA well: that junction fed 2.6 mA into VDDA; Mcp and Msrc's channels (gates at 0)
-   another 150 uA. Fix: a well nwh = max(VDDA, VREFH) for Mcp and its bias stack, and the
-   cascode held off while VDDA < VREFH. Three steps that failed on the way:
-   a. Plain cross-coupled well switch (Mws1 gated by VREFH): the ramp was clean, but at
-      VDDA = 4.5 V Mws1 has 0.3 V of gate drive; at ss_cold the DC operating point put nwh
-      at 3.7 V (VDDA's sources in nwh forward-biased by 0.8 V) and moved dacdc's ss_cold
-      codes by up to 0.3 mV.
-   b. Mws1 gated by vcpo (1.2 V below VDDA in operation): it turned on at VDDA = VREFH -
-      0.9 V and pulled nwh to VDDA below VREFH (Mws2's VREFH source forward-biased by
-      0.84-1.02 V, a VREFH -> nwh -> VDDA path hidden under the DAC's own 440 uA).
-   c. Comparator on Mws1's gate but the 10 uA vcpo sink left on during the ramp: Mvg
-      loaded nwh and it fell to 3.4 V at VDDA = 3.5-4 V (0.8 V forward bias). Cutting the
-      sink with an nMOS at the mirror's source degenerated it (ss_cold dacdc moved by
-      0.07 mV); a pMOS in its drain path (Mobe2) does not.
-   Final: comparator Mca/Mcb (W=20 L=2 pair sharing cg, one vbn unit each) gives ck,
-   high while VREFH > VDDA; ck gates Mws1 and the vcpo sink (Mobe2), ckb (ck inverted on
-   nwh) gates Mvg, which pulls vcpo to nwh so the cascode blocks vh; Mws2 (gate VDDA)
-   holds nwh at VREFH while VDDA is low; Mck (ref_enb) pulls ck low in sleep; Mxc (gate
-   VREFH, body VSS) clamps xs to VDDA while VDDA is low (xs floated 0.44 V above VDDA at
-   ss_cold without it); 2 pF MIM from nwh to VDDA. Figures under Runs.
-9. Whole-slice drive error at code 1023 (bench/slice.sp, line 2 even columns, worst at
-   ff_hot), suspected to be dac_out creeping up: not a creep of the DAC. Scratch copy of
-   signoff's ff_hot slice run (same cells, ngbehavior=hsa as signoff sets it) with
-   dac_out, vh, vl, nwh and the four hold nodes saved: dac_out is 4.19460 V whenever no
-   gate is closed, from 100 ns after the 0 -> 1023 step to the end of the line (flat within
-   10 uV); while a gate is closed it is 4.1994-4.1998 V (+4.3-4.9 mV) and the hold node
-   follows it (+0.6 mV); after the gate opens the hold node keeps rising while its
-   buffer's output slews up from 0.3 V, and ends at +14.1 / +19.0 / +30.3 / +44.9 mV
-   (columns 2, 4, 6, 8; the far ends read +12.8 / +17.7 / +28.9 / +43.6 mV). So about
-   5 mV is the DAC's output resistance at code 1023 (a few kohm) carrying the current the
-   slewing buffer input pushes back through the closed gate, and 9-40 mV arrives on the
-   isolated hold node from the buffer after the gate opens. DAC alone with four rinda_sh
-   (code 0 for 400 ns, then 1023 for 1 us, ff_hot, scratch, hsa): hold1 - dac_out =
-   +0.85 mV at the end (the pedestal); with one rinda_buf on hold1 (its outputs on two
-   panels): +14.9 mV, dac_out at the end identical in both runs (-1.592 mV from ideal);
-   while hold1's gate is closed dac_out is 4.19460 V without the buffer and 4.1995 V with
-   it (the +5 mV lift comes with the buffer).
-   No change made to the DAC for this (the cause is outside it, see Misses).
+``signoff sim CONFIG dacdc --corner C`` (schematic), error against 0.3 + 3.9 C/1024 V in mV.
+dc_own_err_mv is taken against the DAC's own reference pins, without the bench's 2 ohm
+sources.
 
+=======  =====  =====  =====  ======  ======  ======  ======  =========
+corner   c0     c15    c16    c511    c512    c1008   c1023   own error
+=======  =====  =====  =====  ======  ======  ======  ======  =========
+tt       1.031  1.077  0.990  -0.067  -0.149  -1.509  -1.343  0.564
+ss_cold  0.943  0.943  0.920  0.089   0.048   -1.269  -1.155  0.417
+ff_hot   1.141  1.307  1.065  -0.279  -0.440  -1.838  -1.593  0.777
+=======  =====  =====  =====  ======  ======  ======  ======  =========
 
-Runs (what was run)
--------------------
+The drive-budget terms at tt / ss_cold / ff_hot are ref_drop_mv 0.975 / 0.880 / 1.095,
+sw_drop_mv 0.339 / 0.260 / 0.439, i_string_ua 487 / 440 / 547, di_ua 0.19 / 0.15 / 0.26
+and sel_drop_mv -0.21 / -0.14 / -0.32. These figures are equal to those before the core was
+split out. The bench no longer prints sleep currents, since an operating point is not a
+valid sleep figure; the sleep row comes from the sleep transient.
 
-Scratch decks in the run folder (not in the repository), kit models included as
-signoff's run.sp does, with the DAC, rinda_bias and four rinda_sh:
+Servo loops
+~~~~~~~~~~~
 
-Full-scale and mid-scale steps, code edges of 2 ns from ideal sources (no level shifter;
-so the driver delay is inside the 63 ns, conservative), residue of sh1's hold node 63 ns
-after the code edge, against its value 570 ns later:
+``signoff sim CONFIG servo --corner C`` (bench/servo.sp, schematic) breaks each loop between
+its replica end and the amplifier input, by Middlebrook's double injection, at code 512 with
+four held sample gates on dac_out. The start-up is the time from ref_en (through its own
+shifter, bias already on) until both replica ends stay within 1 mV of their final values.
 
-============================  =========  =========  =========  =========  =========
-corner                        0->1023    1023->0    16->512    256->768   768->256
-============================  =========  =========  =========  =========  =========
-tt (5.0 V, 27 C)              0.013      -0.008     0.004      0.022      -0.027
-ss_cold (4.5 V, -40 C)        0.007      -0.005     -0.158     -0.029     -0.007
-ff_hot (5.5 V, 105 C)         0.010      -0.006     0.025      0.018      -0.018
-ss, 105 C, 4.5 V, res high    0.038      -0.025     -0.630     -0.182     0.053
-============================  =========  =========  =========  =========  =========
+=======  ========  =======  ========  ========  =======  =======  =============
+corner   PM top    UGF top  PM bot.   UGF bot.  DC gain  start    offsets
+=======  ========  =======  ========  ========  =======  =======  =============
+tt       65.2 deg  7.0 MHz  71.9 deg  5.5 MHz   80 / 73  1.09 us  +0.96 / -2.17
+ss_cold  60.7 deg  8.8 MHz  71.9 deg  6.4 MHz   79 / 78  0.94 us  +1.28 / -1.57
+ff_hot   67.3 deg  6.2 MHz  72.0 deg  4.8 MHz   78 / 67  1.24 us  +1.10 / -3.41
+=======  ========  =======  ========  ========  =======  =======  =============
 
-(mV at 63 ns; run before the servo tails went to 10 uA, failure 7; 0->1023 at the
-crossing and 1023->0 at ff_hot rerun after it: 0.038 and 0.003 mV.) At the crossing the late time constant of the hold node is 5.4 ns (0->1023),
-6.2 ns (1023->0), 7.1 ns (256->768) and 8.3 ns (16->512), read from 45-60 ns after the
-edge; the full-scale step is 0.2 mV settled after 29-41 ns. The sum of open-circuit time
-constants was not computed node by node; these measured time constants stand in for it.
+DC gain is in dB (top / bottom) and the offsets are each replica end's distance from its
+reference pin in mV. Both offsets move the sub-string current by under 0.15%. No
+compensation change was needed. Every start-up falls inside the 2 us ARM phase.
 
-``signoff sim signoff/rinda.toml dacdc --corner C`` (bench/dacdc.sp, final netlist):
+VDDA ramp with the references held
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=========  =====  =====  =====  ======  ======  ======  ======  =========
-corner     c0     c15    c16    c511    c512    c1008   c1023   dc_err_mv
-=========  =====  =====  =====  ======  ======  ======  ======  =========
-tt         1.031  1.077  0.990  -0.066  -0.148  -1.509  -1.343  1.509
-ss_cold    0.944  0.943  0.920  0.090   0.048   -1.269  -1.155  1.269
-ff_hot     1.141  1.308  1.065  -0.277  -0.439  -1.838  -1.592  1.838
-=========  =====  =====  =====  ======  ======  ======  ======  =========
+While VDDA ramps below VREFH, the selector pMOS (gates at 0, wells on VREFH) connect vh to
+the string. A comparator (Mca, Mcb, one vbn unit each) drives ck high while VREFH > VDDA.
+ck keeps the well switch Mws1 off and cuts the vcpo sink, ckb lets Mvg pull vcpo to nwh so
+the output cascode blocks vh, Mws2 holds nwh at VREFH, and Mxc clamps xs to VDDA. Asleep,
+Mck pulls ck low so nwh stays on VDDA.
 
-Drive-budget terms (tt / ss_cold / ff_hot): ref_drop_mv 0.975 / 0.880 / 1.095 (budget 1.1),
-sw_drop_mv 0.339 / 0.260 / 0.439 (budget 0.55), i_string_ua 487 / 440 / 547,
-di_ua 0.19 / 0.15 / 0.26 (1.6% / 1.4% / 1.9% of I_b; budget 2%), sel_drop_mv -0.21 /
--0.14 / -0.32 (budget 0.5). Sleep (ref_en low, bias off, DC operating point):
-i_sleep_ref_ua 0.004 / 0.002 / 0.014 (budget 0.2), i_sleep_vdda_ua 0.001 / 0.0003 / 0.05.
+With the slice asleep during the ramp (``ramp_asleep``), Mck ties nwh to VDDA once VDDA is
+within about 1 V of VREFH, and the VREFH sources of Mws2 and Mcb in nwh forward-bias. The
+bench prints their forward current from the devices' own junction currents (ibs):
 
-Error terms: codes 0-16 carry the VREFL source drop (+ref_drop), codes 1008-1023 the
-VREFH source and switch drops (-(ref_drop + sw_drop)), both budgeted separately in the
-drive budget; what is left is the selector drop (sel_drop_mv) and the 4-bit path.
+=======  =============  ==================  ===================
+corner   asleep_fwd_mv  asleep_junction_na  asleep_vdda_sink_ua
+=======  =============  ==================  ===================
+tt       276.6          0.0013              0.00002
+ss_cold  254.0          0.0005              0.00002
+ff_hot   293.6          1.26                0.00008
+=======  =============  ==================  ===================
 
-``signoff sim signoff/rinda.toml dacstep --corner tt`` (bench/dacstep.sp, real shifters,
-buf_2 drivers, four rinda_sh): slots of 200 ns from code 0:
-1023, 0, 16, 512, 256, 768, 256. At tt (final netlist): residue_mv 0.014, pedestal_mv
-1.99, hold_err_mv 1.98; before the tail change: residue_mv 0.016 (DAC settled 1 ns before samp
-falls, every step), pedestal_mv 1.98 (at code 768; 0.84 at 1023, 0.46 at 512, 0.65 at
-256), hold_err_mv 1.98. ss_cold (before the tail change): residue_mv 0.045, pedestal_mv 2.11
-(768; 0.34 at 1023, 0.50 at 512). ff_hot (same): residue_mv 0.065, pedestal_mv 2.12 (768; 2.00
-at 1023, 1.18 at 256). The pedestal is sh1's (rinda_sh) with this DAC as its source; its
-worst is at code 768 at all three corners, over the 1.5 mV budget; not separated here
-from the DAC's share (its output resistance while the fine gate absorbs the main gate's
-charge). Bench run time about 1.5-2.5 min a corner; the `at` temperatures -40/105 are
-the configuration's (signoff/rinda.toml), not set here. The `meas` lines also print
-to, vr, ve, he, which signoff lists as figures (harmless, untidy).
+The junction current is harmless. It is at most 1.3 nA, for a few microseconds of a ramp,
+which is six orders below the milliamperes that trigger latch-up, and under 300 mV the
+parasitic pNp stays off. No VDDA current flows back (last column). The forward bias was
+left at 294 mV rather than brought to 240 mV.
 
-Runs after failures 8 and 9 (signoff from the project root with ``--out`` in a scratch
-run folder, ``-j 1``; "before" = the same signoff run folder re-run with the previous
-netlist swapped in, ngbehavior=hsa as signoff sets it):
+rinda_sh
+--------
 
-``startup`` (bench/startup.sp): ramp_vdda_sink_ua before / after: tt 2767 / 3.50,
-ss_cold 2897 / 5.42, ff_hot 2713 / 1.94 with the bench's first reading (the remainder is
-the level-shifter ringing before the ramp, see Misses; from 0.6 us on the largest
-current into VDDA is -2.4 to -2.6 uA, i.e. none, at all three); with the bench's
-100 ns average (17:01): 0.35 / 0.54 / 0.20 uA after. ramp_fwd_mv 7e-6 / 5e-6 / 2e-5 mV (unchanged).
-Scratch probes of the DAC's own junctions over 0-22 us: vh, vcpo, obm against nwh,
-VDDA and VREFH against nwh, xs against VDDA: at most 77 mV forward (tt, ss_cold,
-ff_hot); every other p+ node in a VDDA well at most 15 mV above VDDA over 0-16 us.
-t_start_us 0.32 / 0.27 / 0.37 us.
+One sample gate and hold capacitor sits at each buffer input, and all four share dac_out.
 
-``dacdc``: tt, ss_cold, ff_hot equal to the table above within 1.5 uV (e.g. ff_hot
-1.1412 1.3071 1.065 -0.2787 -0.4402 -1.8378 -1.5927 mV; sel_drop -0.207 / -0.140 /
--0.317 mV, di_ua 0.194 / 0.155 / 0.257). The DC operating point has nwh = VDDA (4.499998
-V at ss_cold).
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
 
-``dacstep`` (each corner at -40 and 105 C, as signoff/rinda.toml sets): residue_mv /
-pedestal_mv / hold_err_mv, before -> after: tt -40 0.011/0.859/0.852 -> same;
-tt 105 0.030/1.464/1.455 -> 0.028/1.464/1.456; ss_cold -40 0.058/1.133/1.101 -> same;
-ss_cold 105 0.113/1.939/1.920 -> 0.112/1.939/1.921; ff_hot -40 0.018/1.167/1.176 ->
-0.017/1.167/1.176; ff_hot 105 0.058/1.350/1.292 -> 0.058/1.351/1.293. (rinda_sh changed
-since the table above; both columns use the same cells.)
+   * - Part
+     - Devices
+     - Note
+   * - Hold capacitor
+     - cap_mim_m3_1 16 x 16 um, about 0.5 pF
+     -
+   * - Main gate
+     - nMOS W 8, pMOS W 16, L 0.5
+     - about 2 kohm at mid-rail at ss, 105 C, 4.5 V
+   * - Main-gate dummies
+     - nMOS W 4, pMOS W 8, source and drain on hold
+     - on 2.5 ns or more after the main gate is off
+   * - Fine gate
+     - nMOS W 1.6, pMOS W 3.2
+     - opens 19-20 ns after the main gate
+   * - Fine-gate dummies
+     - nMOS W 0.8, pMOS W 1.6
+     - three long-L stages after the fine gate
+   * - Filtered rail vf
+     - 4 x res_high_po w 0.35 l 430 (1.6 Mohm), 10 pF, bypass pMOS W 4
+     - corner about 10 kHz, refreshed at each sample
 
-``slice`` ff_hot (after): drive 43.56 mV (line 2 columns 2/4/6/8: +12.78 / +17.65 /
-+28.94 / +43.56 mV), function 16.24 mV, settle 2.55 us, wake 10.30 us. Line 1's odd
-columns at ff_hot: +2.06 / +3.78 / +7.01 / +8.88 mV. ``slice`` tt (after): drive 2.07 mV
-(line 2 columns 2/4/6/8: +0.56 / +0.60 / +0.96 / +2.07 mV), function 2.16 mV, settle
-1.07 us, wake 10.19 us. No "before" slice run with the same cells was made (the DAC
-change does not touch the operating point: dacdc and dacstep above are unchanged); the
-earlier figures (ff_hot +22.7 ... +56.2 mV) came with earlier rinda_sh/rinda_buf.
+Every pMOS well in the block is on VREFH. The pull-ups of every gate that stays high while
+the node is held run from vf, so VDDA reaches the floating node about ten times weaker at
+100 kHz.
 
-Pedestal split (dacstep deck, scratch: the DAC's output replaced by an ideal unity
-buffer of its own voltage, so rinda_sh sees a 0 ohm source), ped_s*_mv real / 0 ohm:
-ss_cold 105 C: code 1023 1.175 / -0.432, 0 -0.568 / 1.621, 16 -0.650 / 1.556, 512
-0.391 / 0.503, 256 -0.982 / 0.824, 768 1.939 / 0.220; tt 105 C: 1023 1.399 / -0.657,
-0 -0.302 / 2.426, 16 -0.398 / 2.368, 512 0.046 / 1.034, 256 -0.943 / 1.475, 768
-1.464 / 0.628. So at code 768 rinda_sh's own pedestal is 0.22-0.63 mV and the DAC's
-output resistance during the fine-gate opening adds +0.84 to +1.72 mV; at codes 0-256
-the DAC's share is negative (-1.8 to -2.7 mV) and rinda_sh's own is +0.8 to +2.4 mV:
-with a stiff source rinda_sh alone would miss the 1.5 mV budget at codes 0 and 16.
+When samp falls the gate opens in a fixed order. Both main devices turn off within one
+stage, and their charge drains back into the DAC through the still-closed fine gate. The
+main-gate dummies turn on and take back most of the main gate's charge on the hold side.
+The fine gate turns off about 20 ns later, behind an RC delay of about 120 kohm and 0.2 pF,
+and its dummies turn on last. Hand runs of the dacstep deck (code 0 for the nMOS side, 1023
+for the pMOS side, edges taken where each device crosses its threshold against the held
+voltage) gave:
 
-Misses and open points
-----------------------
+=========================  ====================  ====================
+edge, after samp falls     ss, 105 C, 4.5 V      ff, -40 C, 5.5 V
+=========================  ====================  ====================
+main gate off to dummy on  6.85 ns n, 6.21 ns p  2.93 ns n, 2.55 ns p
+fine nMOS off              23.5 ns               15.7 ns
+fine gate off to dummy on  1.78 ns n, 1.69 ns p  0.72 ns n, 0.77 ns p
+next code at dac_out       25 ns                 25 ns
+=========================  ====================  ====================
 
-- dc_err_mv against 0.3 + 3.9c/1024 exceeds the 1 mV of design review R1 at codes 0-16 and
-  1008-1023 at every corner (1.27-1.84 mV): the bench's own 2 ohm reference sources (0.9-1.1
-  mV) and the VREFH switch (0.26-0.44 mV) are in it. Those two are separate terms of the
-  drive budget (1.1 and 0.55 mV); the DAC's own share (selector drop, 0.14-0.32 mV) is
-  within 0.5 mV.
-- Mid-scale residue at 63 ns, ss, 105 C, 4.5 V: 16->512 0.63 mV, 256->768 0.18 mV
-  (project row of design review R12 asks <= 0.5 mV on 256<->768; 16->512 has no stated
-  limit, 0.2 mV would need a tau of about 6.5 ns against about 8 ns now). Full-scale
-  steps settle to <= 0.04 mV at every corner run.
-- VDDA ramp with the references held (failure 8): fixed for the startup bench's case
-  (enables high). With the enables low during the ramp (bias off) the comparator's
-  units are off; Mcb still holds ck high while VDDA < VREFH - 1 V, but between VREFH - 1 V
-  and VREFH Mck (on ref_enb) can pull ck low and tie nwh to VDDA below VREFH (Mws2's
-  VREFH source then forward-biased by up to about 1 V; vh sits at VREFL in sleep, so the
-  sub-string is not in that path). A sleep-state ramp case now runs as bench/ramp_asleep.sp
-  (row asleep_forward): 275 / 253 / 294 mV at tt / ss_cold / ff_hot, under 300 mV.
-- Slice drive error at code 1023 (failure 9): the hold node rises 9-40 mV after its gate
-  opens while rinda_buf's input followers slew (their source nodes fpp/fnp run on 5-10
-  uA and are still far from their final level when the 76 ns sample ends, so their gate
-  charge moves onto the isolated 0.5 pF hold node), and the same buffer current lifts
-  dac_out by about 5 mV through the DAC's output resistance while the gate is closed.
-  Both were in rinda_buf (its pMOS input followers; fixed there, notes_buf.rst item 8);
-  lowering the DAC's output resistance would only have taken the 5 mV part.
-- ramp_vdda_sink_ua: with the bench's first reading (largest instantaneous current from
-  0.1 us) it read 1.9-5.4 uA after the fix, all of it a point-to-point (trapezoidal)
-  ringing of about +-3.5 uA in the level shifters' VDDA current while VDDA is still 0;
-  bench/startup.sp now averages over 100 ns and reads
-  0.35 / 0.54 / 0.20 uA (tt / ss_cold / ff_hot).
-- The enable edges at 16 us lift the nodes between the pMOS enable switches and their
-  vbp mirrors (cnx, onx, a2e) 0.26-0.32 V above VDDA for a few ns (the same before this
-  change; not a VDDA-ramp effect).
-- The servo loops' stability is shown only by the transients above (no ringing seen in
-  the full-scale steps); a loop bench (.ac with a probe) is not written.
-- Mismatch (gray, chain) not run on this block yet.
-- dacstep pedestal_mv 1.94 mV at ss_cold, 105 C, code 768 (1.46 at tt, 105 C), over the
-  1.5 mV budget of the sample gate; split under Runs (about 0.2-0.6 mV rinda_sh's own at
-  that code, the rest the DAC's output resistance; at codes 0-16 the two have opposite
-  signs and rinda_sh's own is 1.6-2.4 mV).
-- The sleep figures of bench/dacdc.sp come from a DC operating point (the DAC holds no
-  state); the bias runs from its own VDDA copy in that bench (see the report on
-  rinda_bias's sleep state).
+Note that the fine dummies turn on 0.72-0.77 ns after their device at ff, -40 C, 5.5 V
+(0.86-0.98 ns between 50% points), short of 1 ns. They were not changed.
+
+Sample pedestal
+~~~~~~~~~~~~~~~
+
+The project row sample_pedestal holds the dacstep pedestal to 1.5 mV at both temperature
+ends of each corner. The attempts at it follow.
+
+First, the fine gate at 1/5 of the main gate and its delay at 19.4 ns: pedestal_mv 0.86 /
+1.46 at tt (-40 / 105 C), 1.13 / 1.94 at ss_cold and 1.17 / 1.35 at ff_hot, so the slow-hot
+crossing missed (1.94 mV at code 768). With the DAC replaced by an ideal copy of its own
+voltage, rinda_sh's own share there was 0.22 mV. The rest was the main gate's charge,
+drained through the fine gate and the DAC's output resistance (3.9 kohm at code 768 at tt,
+from an .ac scratch run) for only 20 ns.
+
+Second, half-size dummies on the main gate, each turned on after its device is off, so the
+main gate's charge on the hold side is taken back at once rather than drained. This meets
+the row at every corner and both ends (``signoff sim CONFIG dacstep --corner C --at
+temp=-40,105``, schematic):
+
+===================  ===========  ==========  ==========
+corner, temperature  pedestal_mv  worst code  residue_mv
+===================  ===========  ==========  ==========
+tt, -40 C            1.157        1023        0.013
+tt, 105 C            0.580        512         0.025
+ss_cold, -40 C       0.879        16          0.046
+ss_cold, 105 C       0.635        16          0.121
+ff_hot, -40 C        1.136        256         0.027
+ff_hot, 105 C        0.715        512         0.024
+===================  ===========  ==========  ==========
+
+The residue stays under 0.5 mV and the gate actions are unchanged against the next code
+(the fine gate, the last to turn off, is off 23.5 ns after samp falls at ss, 105 C). A third
+attempt was not needed.
+
+Pedestal from a resistive source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim CONFIG shped --corner C`` (bench/shped.sp) feeds one gate through 2 kohm, with
+the three other gates held on its input, at codes 0 256 512 768 1023 and at 1.2 to 1.6 V, at
+VDDA 4.5 and 5.5 V. Worst pedestal in mV:
+
+==============  ======  ======  ======  ======  =====  =========
+corner, VDDA    c0      c256    c512    c768    c1023  1.2-1.6 V
+==============  ======  ======  ======  ======  =====  =========
+tt, 4.5 V       -1.126  -0.863  -0.622  0.497   1.138  -0.884
+tt, 5.5 V       -0.768  -0.853  -0.534  0.159   1.662  -0.885
+ss_cold, 4.5 V  -1.264  -1.016  -0.633  -0.166  1.664  -1.046
+ss_cold, 5.5 V  -1.125  -0.997  -0.782  -0.068  1.631  -1.045
+ff_hot, 4.5 V   -0.882  -0.814  -0.730  -0.032  1.035  -0.836
+ff_hot, 5.5 V   -0.855  -1.047  -0.828  0.260   0.686  -1.071
+==============  ======  ======  ======  ======  =====  =========
+
+The last column is the largest magnitude over 1.2-1.6 V. No figure there reaches 1.1 mV,
+and no step appears where the two devices hand over. At code 1023 the resistor-fed gate misses 1.5 mV, so the row
+sh_pedestal_inputs is not met. The cause is the fine gate's own charge split, since with
+a plain resistor more of the fine pMOS's channel charge goes to the hold side as the source
+resistance rises (tt, 4.5 V, before the last chain change: 1.28 / 1.87 / 2.37 mV at 1 / 2 /
+4 kohm). Without the main-gate dummies the same bench read 1.93 mV at ff_hot, 5.5 V, so
+they did not cause it. A stronger fine-gate driver (W 4/8 after a W 2/4 stage) took code
+1023 to 1.47 mV but moved codes 256-512 to -1.3 mV, and a fine pMOS dummy of W 1.8 moved
+every code down by 0.7 to 2 mV. Neither was kept. The real DAC's output, although about
+2.5 kohm at code 1023 up to 100 MHz, gives -0.06 to 1.16 mV at that code in the dacstep runs.
+
+Hold-node leakage
+~~~~~~~~~~~~~~~~~
+
+The main-gate dummies add junction and channel area on the hold node. In the psrr bench at
+ff_hot the node's operating point moved from -11.4 to -19.0 mV off 2.25 V against its
+1 Gohm tie (hand runs with the two versions of rinda_sh), so about 19 pA now leaks at
+105 C, and psrr_tie_delta_db reads 0.25 dB. That is a droop of about 0.2 mV over a 5.45 us
+line. The rejection row is met (psrr_db 59.7 / 60.1 / 60.4 dB at tt / ss_cold / ff_hot).
+
+rinda_ls and rinda_bias
+-----------------------
+
+The level shifter is cross-coupled with no static current. Its 1.8 V input inverter has
+L 0.5 to keep leakage under a nA at ff, 105 C, the W 8 pull-downs overpower the W 1 L 1
+loads with only VDDD on their gates, and VDDA output inverters (W 2/4) keep the load off the
+latch.
+
+The bias is a threshold-referenced loop, I = Vgs(MA)/RS, with MA five W 4 L 2 units and RS
+about 200 kohm. Its lines are vbn, the gate of a W 4 L 2 nMOS diode carrying 5 uA, and vbp,
+the gate of a W 10 L 2 pMOS diode carrying 5 uA from VDDA. Users mirror them with the same L
+and repeated unit instances. A weak inverter on vbn (two L 20 pull-ups, about 0.1 uA) pulls
+vbp down until vbn passes a threshold. With en low, vbn, MA's gate and drain and the
+start-up node are clamped to VSS and vbp to VDDA.
+
+Design failures
+---------------
+
+1. **VREFH switch as one W 7500 device.** ngspice found no model bin. Fix: eight W 1000
+   devices in parallel.
+2. **Plain mirror copies.** A copy moved 7-13% between 0.3 and 4.2 V of drain (ss, 105 C),
+   about 1.5 uA through a 1-2 kohm selector, 2-3 mV. Fix: cascoded units, replica and
+   output at the same drain voltage.
+3. **Cascode bias from a plain diode.** The unit's drain sat 0.41 V below VDDA at ss,
+   105 C, and a diode spreads 0.06-0.3 V over corners. Fix: a diode at the cascode's
+   density over a triode device, 0.10-0.12 V at ss_cold, 0.17 V at tt, 0.2-0.4 V at 105 C.
+4. **Full-scale tail of 0.2-0.34 mV at 63 ns.** The 3.9 V swing of vh kicked the output
+   cascode's gate, and through a shared line the replica and both servos. Fix: separate
+   bias stacks, the output stack at 10 uA with 2 pF a line. Residue 0.04 mV.
+5. **Mid-scale step 4.7 mV off at 63 ns (ss, 105 C).** A pMOS alone with its well on VREFH
+   passed taps near 2.25 V. Fix: quarters 1 and 2 pass nMOS and pMOS in parallel. Wider
+   devices were slower, stronger line drivers changed nothing.
+6. **Selector drop of 0.5 mV at code 1008, ff_hot.** The nMOS sink cascode loses 1.3% of
+   its current to the substrate near 4 V of drain, and it leaves VL through the selector.
+   Fix so far: quarter-3 pMOS W 16 halves that selector's resistance (0.32 mV).
+7. **dac_out settled 2.1 us after ref_en.** The servos slewed their Miller capacitors on
+   5 uA. Fix: 10 uA tails, start-up now 0.94-1.24 us (servo bench).
+8. **VREFH fed VDDA during a VDDA ramp (2.8 mA).** The output cascode's drain vh was p+ in
+   a VDDA well. Fix: the switched well nwh with its comparator, after three failed steps:
+   a cross-coupled switch left nwh at 3.7 V at ss_cold, a switch gated by vcpo turned on
+   0.9 V early, and the vcpo sink left on loaded nwh to 3.4 V.
+9. **Slice drive error at code 1023, ff_hot.** The hold node rose 9-40 mV after its gate
+   opened while the buffer's input followers slewed, and the buffer's input current lifted
+   dac_out by 5 mV through the DAC's output resistance. The cause was in rinda_buf.
+10. **Servo margin of 410 degrees.** The first servo bench broke each loop at the amplifier
+    output. There the Miller capacitor's local loop stays closed, which is unstable on its
+    own, so the return ratio had right-half-plane poles and its phase rose. Fix: the break
+    is at the amplifier input.
+11. **Sample pedestal 1.94 mV at ss_cold, 105 C.** See Sample pedestal. Fix: main-gate
+    dummies.
+12. **Main-gate dummies on 0.8 ns after their device.** With three L 3 stages they turned
+    on 0.79-0.82 ns after their device at ff, -40 C, 5.5 V. Fix: the first two stages at
+    L 6, 2.5-2.9 ns.
+13. **Resistor-fed pedestal at code 1023.** See Pedestal from a resistive source. Not
+    fixed.
+
+Runs
+----
+
+Every run is ``signoff sim`` of the project's configuration with this block's rows added,
+at the corner named, on the schematic of these blocks. The buffer in the slice and chain
+runs is the drawn one, extracted. The two slice runs differ only in rinda_sh. Both miss the
+drive row at the slow-hot crossing on column 8's rise to code 1023 (line 2), the same event
+as failure 9, so the miss does not come from the main-gate dummies.
+
+========================================  =================================================================
+run                                       figures
+========================================  =================================================================
+dacstep, three corners, -40 and 105 C     Sample pedestal table
+dacdc, three corners                      DC error table
+servo, three corners                      Servo loops table
+ramp_asleep, three corners                VDDA ramp table
+shped, three corners, VDDA 4.5 and 5.5 V  Pedestal from a resistive source table
+psrr, three corners                       psrr_db 59.7 / 60.1 / 60.4 dB, hold_op_dev_mv -1.8 / -1.8 / -19.0
+startup, tt                               t_start_us 0.44, ramp_fwd_mv 0.0001, ramp_vdda_sink_ua 0.36
+bias and lsdelay, tt                      ibn_ua 4.92, ibp_ua 4.90, ls_delay_ns 1.03
+chain, tt, 4 samples                      mid_dev_mv -7.6 to +4.7, 3 sigma -16.3 to +14.4
+slice, ss_cold at 105 C                   drive 16.7 mV, settle 2.55 us, function 3.1 mV, wake 10.6 us
+slice, same, first rinda_sh (hand run)    drive 18.2 mV, settle 2.55 us, function 4.3 mV, wake 10.6 us
+========================================  =================================================================
+
+Open points
+-----------
+
+- sh_pedestal_inputs misses at code 1023 with a 2 kohm source (up to 1.66 mV).
+- The fine-gate dummies turn on 0.72-0.77 ns after their device at ff, -40 C, 5.5 V.
+- Mid-scale residue at 63 ns at ss, 105 C, 4.5 V (16->512 0.63 mV, 256->768 0.18 mV, before
+  the servo tails went to 10 uA). The dac_residue row (256<->768 and full scale) is met.
+- The vbn line reads 6.49 uA at ss, -40 C, VDDA 5.5 V against 6.25 uA (see Crossings of
+  the ranges).
+- The gray bench has not been run, and chain only with 4 samples at tt.
+- The slice misses drive at ss, 105 C (16.7 mV, column 8 at code 1023).
