@@ -20,9 +20,11 @@ XMdmp hold gdmp hold vrefh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.3
 XMfn dac_out gfn hold vss  sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMfp dac_out gfp hold vrefh   sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* fine-gate dummies, half size
+* fine-gate dummies, nMOS half size, pMOS a little over
+* The pMOS at W 1.6 left 1.2 to 2.2 mV at code 1023 when fed through 2 kohm, once the bypass
+* kept the main pMOS gate from ending below VDDA. W 1.7 takes back that share.
 XMdn hold gdn hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMdp hold gdp hold vrefh  sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMdp hold gdp hold vrefh  sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * filtered rail vf, 1.6 Mohm and 10 pF, corner about 10 kHz
 * The pull-ups of every gate that stays high while the node is held run from vf, so VDDA
@@ -33,9 +35,20 @@ XRf3 vfb vfc vss sky130_fd_pr__res_high_po w=0.35 l=430
 XRf4 vfc vf vss sky130_fd_pr__res_high_po w=0.35 l=430
 XCf  vf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* rail bypass while sampling, refreshes 10 pF in about 10 ns
-* Gated with the main pMOS so each sample restores the rail after the drivers' charge.
-XMby vf gmp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rail bypass, refreshes 10 pF with a time constant of about 10 ns at ss, 105 C
+* It stays on until 16 to 23 ns after the fine dummies' gate gdn has risen, the last edge
+* that draws from vf, so the drivers' charge comes from VDDA rather than from C_f. Its own
+* gate runs from VDDA and takes nothing from vf.
+XMby vf gby vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* bypass delay after gdn, a small inverter into about 120 kohm and 0.2 pF (about 20 ns)
+XB1n by1 gdn vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB1p by1 gdn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRb  by1 by2 vss sky130_fd_pr__res_high_po w=0.35 l=130
+XCb  by2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* bypass gate driver on the slow by2, W 1/2 for the W 8 gate in a few ns
+XB2n gby by2 vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2p gby by2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * main gate drivers
 XI1n a samp vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,7 +56,7 @@ XI1p a samp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * gmn, 8 um gate in about 1 ns
 XI2n gmn a vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2p gmn a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gmp on vf, 16 um gate and the bypass gate
+* gmp on vf, 16 um gate
 XI3n gmp samp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI3p gmp samp vf vf   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -33,30 +33,32 @@ block       bench    figure        slow, hot  slow, cold, 5.5 V  fast, hot, 4.5 
 ==========  =======  ============  =========  =================  ================  ================  =================
 rinda_ls    lsdelay  delay, ns     1.38       1.27               0.96              1.03              1.03
 rinda_ls    lsdelay  leakage, nA   1.06       0.06               3.76              0.10              0.10
-rinda_bias  bias     vbn, uA       4.38       **6.49**           4.56              5.79              4.30
-rinda_bias  bias     vbp, uA       3.76       5.20               4.52              5.77              4.29
-rinda_bias  bias     start, us     0.09       0.06               0.08              0.06              0.08
-rinda_buf   loop     PM, deg       57.9       66.8               53.4              55.4              60.8
-rinda_sh    shped    pedestal, mV  1.27       **1.63**           1.04              **1.58**          1.34
-rinda_dac   dacstep  pedestal, mV  0.63       0.78               1.12              1.05              1.15
-rinda_dac   dacstep  residue, mV   0.121      0.059              0.077             0.014             0.038
+rinda_bias  bias     vbn, uA       4.19       5.79               4.77              6.03              4.42
+rinda_bias  bias     vbp, uA       3.90       5.31               4.74              6.04              4.48
+rinda_bias  bias     start, us     0.11       0.06               0.10              0.08              0.08
+rinda_buf   loop     PM, deg       57.8       68.4               53.7              55.7              61.0
+rinda_sh    shped    pedestal, mV  0.79       1.18               0.77              1.06              0.87
+rinda_dac   dacstep  pedestal, mV  0.75       0.63               1.43              1.00              0.64
+rinda_dac   dacstep  residue, mV   0.099      0.059              0.069             0.018             0.061
 ==========  =======  ============  =========  =================  ================  ================  =================
 
-Two blocks miss a row at a crossing.
+Every row is met at every crossing. The shped and dacstep rows come from the rinda_sh with
+the rail bypass held on until after the opening and the fine pMOS dummy at W 1.7 (DAC,
+sample gate, level shifter and bias, section Hold droop). With the earlier rinda_sh, shped read 1.27 /
+1.63 / 1.04 / 1.58 / 1.34 mV, in the order of the table, and missed 1.5 mV at code 1023 at
+slow, cold, 5.5 V and at tt with low passives. The dacstep pedestal read 0.63 / 0.78 / 1.12 /
+1.05 / 1.15 mV and the residue 0.121 / 0.059 / 0.077 / 0.014 / 0.038 mV. The pedestal at
+fast, hot, 4.5 V is now -1.43 mV at code 768 (105 C), the closest figure to its 1.5 mV row.
 
-- rinda_bias, slow, cold, VDDA 5.5 V: the vbn line's unit mirror carries 6.49 uA against
-  6.25 uA. The line runs high when cold (5.7 uA at ss_cold, 4.5 V), and the rest
-  grows with VDDA through the channel-length modulation of the mirror that feeds the vbn
-  diode and of the reading mirror, whose drain sits at VDDA. The same line read by a
-  mirror with its drain at 1 V carries 6.24 uA (hand run of the bias deck). It is listed,
-  not mended.
-- rinda_sh, at code 1023 with its 2 kohm source: 1.63 mV at slow, cold, 5.5 V and 1.58 mV
-  at tt with low passives (VDDA 4.5 V). The same miss shows at the locked corners (DAC,
-  sample gate, level shifter and bias, section Pedestal from a resistive source). With
-  the real DAC in front (dacstep) the pedestal meets 1.5 mV at every crossing.
+The bias rows come from the rinda_bias with the cascoded vbn line. The first rinda_bias read
+6.49 uA on the vbn line at slow, cold, 5.5 V, because the pMOS copy that feeds the vbn diode
+had its drain at about 1 V and gained current with VDDA (DAC, sample gate, level shifter and
+bias, section rinda_ls and rinda_bias). Its figures were 4.38 / 6.49 / 4.56 / 5.79 / 4.30 uA
+on vbn and 3.76 / 5.20 / 4.52 / 5.77 / 4.29 uA on vbp, in the order of the table. The loop
+bench carries its own rinda_bias, and its row was rerun with the cascoded one. It read
+57.9 / 66.8 / 53.4 / 55.4 / 60.8 degrees with the first rinda_bias.
 
-At tt with low passives the dac_residue row printed no verdict: both residues (0.014 and
-0.009 mV) are so far under 0.5 mV that signoff took them for a figure without its prefix,
-and asks for ``as_printed = ["residue_mv"]`` on the dacstep bench.
+With ``as_printed = ["residue_mv"]`` on the dacstep bench, the dac_residue row now prints
+its verdict at tt with low passives, where the first run printed none.
 
 The level shifter has no passives, so its two tt cases are equal.

@@ -151,15 +151,19 @@ One sample gate and hold capacitor sits at each buffer input, and all four share
      - nMOS W 1.6, pMOS W 3.2
      - opens 19-20 ns after the main gate
    * - Fine-gate dummies
-     - nMOS W 0.8, pMOS W 1.6
+     - nMOS W 0.8, pMOS W 1.7
      - three long-L stages after the fine gate
    * - Filtered rail vf
-     - 4 x res_high_po w 0.35 l 430 (1.6 Mohm), 10 pF, bypass pMOS W 4
-     - corner about 10 kHz, refreshed at each sample
+     - 4 x res_high_po w 0.35 l 430 (1.6 Mohm), 10 pF
+     - corner about 10 kHz
+   * - Rail bypass
+     - pMOS W 8, gate gby from gdn through two inverters and about 120 kohm into 0.2 pF
+     - on from the sample until 16 to 23 ns after the fine dummies' gate has risen
 
 Every pMOS well in the block is on VREFH. The pull-ups of every gate that stays high while
 the node is held run from vf, so VDDA reaches the floating node about ten times weaker at
-100 kHz.
+100 kHz. The bypass ties vf to VDDA while the gate samples and opens, so the charge that
+those pull-ups draw comes from VDDA and vf does not drift during the line (Hold droop).
 
 When samp falls the gate opens in a fixed order. Both main devices turn off within one
 stage, and their charge drains back into the DAC through the still-closed fine gate. The
@@ -180,6 +184,24 @@ next code at dac_out       25 ns                 25 ns
 
 Note that the fine dummies turn on 0.72-0.77 ns after their device at ff, -40 C, 5.5 V
 (0.86-0.98 ns between 50% points), short of 1 ns. They were not changed.
+
+The rail bypass turns off last, well after the next code, and touches the hold node only
+through vf. Hand runs of the dacstep deck with the current rinda_sh (code 1023, 50% points
+of VDDA) gave:
+
+===========================  ======================  ======================
+edge, after samp falls       ss, 105 C, 4.5 V        ff, -40 C, 5.5 V
+===========================  ======================  ======================
+main gate off                0.22 ns n, 0.17 ns p    0.14 ns n, 0.09 ns p
+main-gate dummies on         7.29 ns n, 6.76 ns p    3.19 ns n, 2.69 ns p
+fine gate off                23.02 ns n, 23.26 ns p  15.56 ns n, 15.70 ns p
+fine-gate dummies on         25.29 ns n, 25.16 ns p  16.56 ns n, 16.50 ns p
+bypass off (gby rises)       48.4 ns                 32.5 ns
+vf - VDDA, lowest            -19.4 mV                -32.2 mV
+vf - VDDA at 100 ns          +0.43 mV                +2.23 mV
+===========================  ======================  ======================
+
+The fine pMOS dummy now turns on 0.80 ns after its device at ff, -40 C (50% points).
 
 Sample pedestal
 ~~~~~~~~~~~~~~~
@@ -214,34 +236,41 @@ The residue stays under 0.5 mV and the gate actions are unchanged against the ne
 (the fine gate, the last to turn off, is off 23.5 ns after samp falls at ss, 105 C). A third
 attempt was not needed.
 
+The rail bypass and the W 1.7 fine pMOS dummy, added later for the hold droop, moved these
+figures. The current ones are in the table under Hold droop (worst 0.99 mV, ff_hot, -40 C).
+
 Pedestal from a resistive source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim CONFIG shped --corner C`` (bench/shped.sp) feeds one gate through 2 kohm, with
-the three other gates held on its input, at codes 0 256 512 768 1023 and at 1.2 to 1.6 V, at
-VDDA 4.5 and 5.5 V. Worst pedestal in mV:
+``signoff sim CONFIG shped --corner C --at vdd=4.5,5.5`` (bench/shped.sp) feeds one gate
+through 2 kohm, with the three other gates held on its input, at codes 0 256 512 768 1023
+and at 1.2 to 1.6 V, at VDDA 4.5 and 5.5 V. Pedestal in mV with the current rinda_sh:
 
 ==============  ======  ======  ======  ======  =====  =========
 corner, VDDA    c0      c256    c512    c768    c1023  1.2-1.6 V
 ==============  ======  ======  ======  ======  =====  =========
-tt, 4.5 V       -1.126  -0.863  -0.622  0.497   1.138  -0.884
-tt, 5.5 V       -0.768  -0.853  -0.534  0.159   1.662  -0.885
-ss_cold, 4.5 V  -1.264  -1.016  -0.633  -0.166  1.664  -1.046
-ss_cold, 5.5 V  -1.125  -0.997  -0.782  -0.068  1.631  -1.045
-ff_hot, 4.5 V   -0.882  -0.814  -0.730  -0.032  1.035  -0.836
-ff_hot, 5.5 V   -0.855  -1.047  -0.828  0.260   0.686  -1.071
+tt, 4.5 V       -1.029  -0.771  -0.670  0.147   0.232  -0.786
+tt, 5.5 V       -0.387  -0.547  -0.413  -0.133  1.173  -0.545
+ss_cold, 4.5 V  -1.247  -0.971  -0.759  -0.570  0.864  -1.008
+ss_cold, 5.5 V  -0.983  -0.889  -0.650  -0.290  1.182  -0.925
+ff_hot, 4.5 V   -0.690  -0.583  -0.765  -0.456  0.330  -0.622
+ff_hot, 5.5 V   -0.454  -0.688  -0.664  0.149   0.898  -0.709
 ==============  ======  ======  ======  ======  =====  =========
 
-The last column is the largest magnitude over 1.2-1.6 V. No figure there reaches 1.1 mV,
-and no step appears where the two devices hand over. At code 1023 the resistor-fed gate misses 1.5 mV, so the row
-sh_pedestal_inputs is not met. The cause is the fine gate's own charge split, since with
-a plain resistor more of the fine pMOS's channel charge goes to the hold side as the source
-resistance rises (tt, 4.5 V, before the last chain change: 1.28 / 1.87 / 2.37 mV at 1 / 2 /
-4 kohm). Without the main-gate dummies the same bench read 1.93 mV at ff_hot, 5.5 V, so
-they did not cause it. A stronger fine-gate driver (W 4/8 after a W 2/4 stage) took code
-1023 to 1.47 mV but moved codes 256-512 to -1.3 mV, and a fine pMOS dummy of W 1.8 moved
-every code down by 0.7 to 2 mV. Neither was kept. The real DAC's output, although about
-2.5 kohm at code 1023 up to 100 MHz, gives -0.06 to 1.16 mV at that code in the dacstep runs.
+The last column is the largest magnitude over 1.2-1.6 V, and no step appears where the two
+devices hand over. The row sh_pedestal_inputs is met, with 1.25 mV at worst (ss_cold, 4.5 V,
+code 0).
+
+With the fine pMOS dummy at W 1.6 and the bypass gated by gmp, code 1023 read up to
+1.66 mV (tt, 5.5 V) and the row was missed. The cause is the fine gate's own charge split,
+since with a plain resistor more of the fine pMOS's channel charge goes to the hold side as
+the source resistance rises (tt, 4.5 V, before the last chain change: 1.28 / 1.87 / 2.37 mV
+at 1 / 2 / 4 kohm). Without the main-gate dummies the same bench read 1.93 mV at ff_hot,
+5.5 V, so they did not cause it. A stronger fine-gate driver (W 4/8 after a W 2/4 stage)
+took code 1023 to 1.47 mV but moved codes 256-512 to -1.3 mV, and was not kept. The later
+bypass raised every code by about 0.45 mV (Hold droop), and the fine pMOS dummy at W 1.7
+then took 0.3 to 0.5 mV off code 0 and 0.8 to 1.2 mV off code 1023. At W 1.8 code 0
+reached -1.54 mV at ss_cold, 4.5 V.
 
 Hold-node leakage
 ~~~~~~~~~~~~~~~~~
@@ -250,7 +279,136 @@ The main-gate dummies add junction and channel area on the hold node. In the psr
 ff_hot the node's operating point moved from -11.4 to -19.0 mV off 2.25 V against its
 1 Gohm tie (hand runs with the two versions of rinda_sh), so about 19 pA now leaks at
 105 C, and psrr_tie_delta_db reads 0.25 dB. That is a droop of about 0.2 mV over a 5.45 us
-line. The rejection row is met (psrr_db 59.7 / 60.1 / 60.4 dB at tt / ss_cold / ff_hot).
+line. The rejection row is met (psrr_db 59.4 / 59.5 / 58.1 dB at tt / ss_cold / ff_hot,
+hold_op_dev_mv -1.8 / -1.8 / -19.0, with the current rinda_sh and rinda_bias).
+
+Hold droop
+~~~~~~~~~~
+
+The project row hold_droop holds the change of a held node over one line without a sample
+to 0.5 mV at both temperature ends of each corner (bench/hold.sp, four rinda_sh on the real
+DAC, each into the extracted rinda_buf). Every droop figure below is ``droop_mv`` of
+``signoff sim CONFIG hold --corner C --at temp=-40,105``.
+
+With the bypass gated by gmp, the drivers that pull gates up onto vf (gmp, the main nMOS
+dummies' gate, gfp and gdn) drew their charge from C_f once the bypass was off, so vf sagged
+32 to 66 mV under VDDA after each sample and recovered through R_f during the line. The gates
+on vf coupled a few percent of that recovery into the floating node, upwards at every code.
+The droop read 0.384 / 0.235 mV at tt (-40 / 105 C), 0.272 / 0.259 at ss_cold and 0.676 /
+0.530 at ff_hot, so ff_hot missed at both ends.
+
+The fix keeps the bypass on until the opening is over. Its gate gby is gdn delayed by an
+inverter, about 120 kohm into 0.2 pF and a second inverter, all on VDDA, so every edge that
+draws from vf is fed from VDDA through the bypass, and the bypass's own gate takes nothing
+from vf. The bypass went from W 4 to W 8 to refresh vf faster in the time left. vf now
+ends the opening 0.9 to 2.6 mV above VDDA, from the bypass's own turn-off, rather than 32 to
+66 mV under it.
+
+The first attempt changed only the bypass. It met the droop row at every corner but moved
+the resistor-fed pedestal up by about 0.45 mV at every code, since gmp and the nMOS
+dummies' gate now end at VDDA rather than at a sagged vf. At code 1023 it rose from 1.66 to
+2.22 mV. The second attempt also takes the fine pMOS dummy from W 1.6 to W 1.7, and meets
+every row below. A W 1.8 dummy, tried on shped alone, overshot to -1.54 mV at code 0
+(ss_cold, 4.5 V).
+
+.. list-table:: Attempts on rinda_sh (schematic, extracted rinda_buf in hold)
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - gmp-gated bypass
+     - 1: bypass after gdn
+     - 2: and fine pMOS dummy W 1.7
+   * - droop_mv, -40 / 105 C
+     - tt
+     - 0.384 / 0.235
+     - 0.214 / 0.388
+     - 0.214 / 0.388
+   * -
+     - ss_cold
+     - 0.272 / 0.259
+     - 0.196 / 0.341
+     - 0.196 / 0.341
+   * -
+     - ff_hot
+     - **0.676 / 0.530**
+     - 0.279 / 0.476
+     - 0.279 / 0.475
+   * - dacstep pedestal_mv, -40 / 105 C
+     - tt
+     - 1.157 / 0.580
+     - 1.344 / 0.761
+     - 0.622 / 0.638
+   * -
+     - ss_cold
+     - 0.879 / 0.635
+     - 0.764 / 0.679
+     - 0.862 / 0.746
+   * -
+     - ff_hot
+     - 1.136 / 0.715
+     - 0.650 / 0.968
+     - 0.990 / 0.498
+   * - dacstep residue_mv, -40 / 105 C
+     - tt
+     - 0.013 / 0.025
+     - 0.013 / 0.028
+     - 0.014 / 0.028
+   * -
+     - ss_cold
+     - 0.046 / 0.121
+     - 0.041 / 0.099
+     - 0.041 / 0.099
+   * -
+     - ff_hot
+     - 0.027 / 0.024
+     - 0.041 / 0.058
+     - 0.042 / 0.051
+   * - shped pedestal_mv, VDDA 4.5 / 5.5 V
+     - tt
+     - 1.138 / **1.662**
+     - 1.214 / **2.220**
+     - 1.029 / 1.173
+   * -
+     - ss_cold
+     - **1.664** / **1.631**
+     - **1.702** / **2.074**
+     - 1.247 / 1.182
+   * -
+     - ff_hot
+     - 1.035 / 1.071
+     - 1.490 / **2.134**
+     - 0.765 / 0.898
+   * - psrr_db
+     - tt / ss_cold / ff_hot
+     - 59.7 / 60.1 / 60.4
+     - 59.4 / 59.5 / 58.1
+     - 59.4 / 59.5 / 58.1
+   * - ripple_psrr_db
+     - ff_hot
+     - 60.5
+     - 58.2
+     - 58.2
+
+Bold figures miss their rows. The dacstep and shped figures of the first column come from
+the runs recorded under Sample pedestal and Pedestal from a resistive source. The first
+column's droop at ff_hot was rerun for this record, and its tt and ss_cold figures come from
+the same netlist run earlier. The attempts also carry the cascoded rinda_bias.
+
+The rejection figures fell by up to 2.3 dB, and that comes from the bias change. Hand runs
+of the psrr deck at ff_hot swapped one block at a time. With the cascoded rinda_bias,
+psrr_db reads 58.19 dB with the gmp-gated bypass and 58.15 dB with attempt 1, and with the
+first rinda_bias and attempt 1 it reads 60.38 dB. The hold node's own response to VDDA at
+100 kHz is 2.649e-3 V/V with either rinda_sh.
+
+The rejection_ends row (``signoff sim CONFIG psrr_ends --corner C --at code=0,1023 --at
+vdd=4.5,5.5``) reads 49.4 / 50.0 / 43.0 / 44.5 dB at tt (code 0 at 4.5 and 5.5 V, then code
+1023), 50.2 / 51.4 / 42.9 / 44.6 dB at ss_cold and 48.6 / 49.2 / 41.9 / 42.9 dB at ff_hot.
+
+At 105 C the droop is now set by the hold node's leakage. It pulls code 1023 down and code 0
+up, so the worst case is code 1023 at ff_hot, 105 C (-0.475 mV). At -40 C code 1023 still
+moves -0.20 to -0.24 mV and code 0 +0.14 to +0.28 mV, towards the DAC's far code. That part
+is not in vf, which stays within 0.02 mV between lines.
 
 rinda_ls and rinda_bias
 -----------------------
@@ -261,11 +419,38 @@ loads with only VDDD on their gates, and VDDA output inverters (W 2/4) keep the 
 latch.
 
 The bias is a threshold-referenced loop, I = Vgs(MA)/RS, with MA five W 4 L 2 units and RS
-about 200 kohm. Its lines are vbn, the gate of a W 4 L 2 nMOS diode carrying 5 uA, and vbp,
-the gate of a W 10 L 2 pMOS diode carrying 5 uA from VDDA. Users mirror them with the same L
-and repeated unit instances. A weak inverter on vbn (two L 20 pull-ups, about 0.1 uA) pulls
-vbp down until vbn passes a threshold. With en low, vbn, MA's gate and drain and the
-start-up node are clamped to VSS and vbp to VDDA.
+about 190 kohm. Its line vbp is the gate of P1, the W 10 L 2 pMOS diode that carries the loop
+current from VDDA. A second pMOS diode (Pcd, W 10 L 2) between P1 and the follower MB puts
+the cascode gate vcas one Vgs under vbp. The vbn line is the gate of a W 4 L 2 nMOS diode
+fed by P3, a W 11 L 2 copy of P1, through the cascode Pc3 (W 11 L 2, gate on vcas). Pc3 runs
+at Pcd's density, so P3's drain sits at vbp and its Vds equals P1's at any VDDA, and the vbn
+line carries 1.1 times the loop current. Users mirror both lines with the same L and
+repeated unit instances. A weak inverter on vbn (two L 20 pull-ups, about 0.1 uA) pulls vbp
+down until vbn passes a threshold. With en low, vbn, MA's gate and drain and the start-up
+node are clamped to VSS and vbp to VDDA.
+
+``signoff sim CONFIG bias --corner C`` (bench/bias.sp, schematic) reads each line with a
+unit mirror, the vbn mirror's drain at VDDA and the vbp mirror's at 0 V. The two tt rows with
+low and high passives come from ``bench/crossings.toml`` (Crossings of the ranges).
+
+======================  ======  ======  =========
+corner                  ibn_ua  ibp_ua  t_bias_us
+======================  ======  ======  =========
+tt                      5.080   5.122   0.080
+ss_cold                 5.338   5.091   0.069
+ff_hot                  4.817   4.899   0.089
+ss_cold at 105 C        4.191   3.902   0.107
+ss_cold at VDDA 5.5 V   5.793   5.308   0.064
+ff_hot at VDDA 4.5 V    4.775   4.741   0.096
+tt, low passives        6.033   6.036   0.078
+tt, high passives       4.420   4.485   0.083
+======================  ======  ======  =========
+
+Both lines stay inside 3.75 to 6.25 uA in every case. The start-up bench
+(``signoff sim CONFIG startup --corner C``, whole slice) gives t_start_us 0.458 / 0.410 /
+0.524 at tt / ss_cold / ff_hot, ramp_fwd_mv 0.0001 / 0.0001 / 0.0002 and ramp_vdda_sink_ua
+0.355 / 0.541 / 0.201. Asleep at ff_hot the slice draws i_sleep_ua 0.211 (0.195 uA of it from
+VDDA, ``signoff sim CONFIG sleep --corner ff_hot``).
 
 Design failures
 ---------------
@@ -305,42 +490,62 @@ Design failures
 12. **Main-gate dummies on 0.8 ns after their device.** With three L 3 stages they turned
     on 0.79-0.82 ns after their device at ff, -40 C, 5.5 V. Fix: the first two stages at
     L 6, 2.5-2.9 ns.
-13. **Resistor-fed pedestal at code 1023.** See Pedestal from a resistive source. Not
-    fixed.
+13. **Resistor-fed pedestal at code 1023.** See Pedestal from a resistive source. Fix: the
+    fine pMOS dummy at W 1.7, after failure 14's fix had raised the miss to 2.22 mV.
+14. **Hold droop 0.676 mV at ff_hot, -40 C.** The bypass of the filtered rail turned off with
+    the main pMOS, so the gate drivers of the opening drew their charge from C_f, and vf's
+    recovery through R_f during the line reached the floating node. Fix: the bypass stays
+    on until 16 to 23 ns after the last of those edges (see Hold droop).
+15. **vbn line 6.49 uA at ss, -40 C, VDDA 5.5 V.** P3 copied P1 with its drain at vbn, about
+    1 V, against P1's at vbp, so it gained current with VDDA. The line rose 14% from 4.5 to
+    5.5 V at ss, -40 C, while the vbp line rose 4.4%. Fix: the cascode Pc3, whose gate
+    vcas sits one Vgs under vbp, so P3's drain follows vbp. The cascode took the line down
+    by 10 to 18%, so P3 and Pc3 went to W 11 and RS to about 190 kohm to centre both lines.
 
 Runs
 ----
 
 Every run is ``signoff sim`` of the project's configuration with this block's rows added,
-at the corner named, on the schematic of these blocks. The buffer in the slice and chain
-runs is the drawn one, extracted. The two slice runs differ only in rinda_sh. Both miss the
-drive row at the slow-hot crossing on column 8's rise to code 1023 (line 2), the same event
-as failure 9, so the miss does not come from the main-gate dummies.
+at the corner named, on the schematic of these blocks. Every bench that holds a rinda_buf
+simulates the drawn one, extracted. Runs marked current use the present rinda_sh (bypass
+after gdn, fine pMOS dummy W 1.7) and rinda_bias (cascoded vbn line), and runs marked
+earlier use the versions before them. The two slice runs differ only in rinda_sh. Both miss
+the drive row at the slow-hot crossing on column 8's rise to code 1023 (line 2), the same
+event as failure 9, so the miss does not come from the main-gate dummies.
 
-========================================  =================================================================
-run                                       figures
-========================================  =================================================================
-dacstep, three corners, -40 and 105 C     Sample pedestal table
-dacdc, three corners                      DC error table
-servo, three corners                      Servo loops table
-ramp_asleep, three corners                VDDA ramp table
-shped, three corners, VDDA 4.5 and 5.5 V  Pedestal from a resistive source table
-psrr, three corners                       psrr_db 59.7 / 60.1 / 60.4 dB, hold_op_dev_mv -1.8 / -1.8 / -19.0
-startup, tt                               t_start_us 0.44, ramp_fwd_mv 0.0001, ramp_vdda_sink_ua 0.36
-bias and lsdelay, tt                      ibn_ua 4.92, ibp_ua 4.90, ls_delay_ns 1.03
-chain, tt, 4 samples                      mid_dev_mv -7.6 to +4.7, 3 sigma -16.3 to +14.4
-slice, ss_cold at 105 C                   drive 16.7 mV, settle 2.55 us, function 3.1 mV, wake 10.6 us
-slice, same, first rinda_sh (hand run)    drive 18.2 mV, settle 2.55 us, function 4.3 mV, wake 10.6 us
-========================================  =================================================================
+========================================  ========  ====================================================================
+run                                       versions  figures
+========================================  ========  ====================================================================
+hold, three corners, -40 and 105 C        current   Hold droop table
+dacstep, three corners, -40 and 105 C     current   Hold droop table
+shped, three corners, VDDA 4.5 and 5.5 V  current   Pedestal from a resistive source table
+psrr, three corners                       current   psrr_db 59.4 / 59.5 / 58.1 dB
+psrr_ends, three corners, twelve cases    current   psrr_db 41.9 to 51.4 dB (Hold droop)
+ripple, ff_hot                            current   ripple_psrr_db 58.2 dB
+bias, three corners and five crossings    current   rinda_bias table
+startup, three corners                    current   t_start_us 0.458 / 0.410 / 0.524
+sleep, ff_hot                             current   i_sleep_ua 0.211
+dacstep, three corners, -40 and 105 C     earlier   Sample pedestal table
+dacdc, three corners                      earlier   DC error table
+servo, three corners                      earlier   Servo loops table
+ramp_asleep, three corners                earlier   VDDA ramp table
+lsdelay, tt                               earlier   ls_delay_ns 1.03
+chain, tt, 4 samples                      earlier   mid_dev_mv -7.6 to +4.7, 3 sigma -16.3 to +14.4
+slice, ss_cold at 105 C                   earlier   drive 16.7 mV, settle 2.55 us, function 3.1 mV, wake 10.6 us
+slice, same, first rinda_sh (hand run)    earlier   drive 18.2 mV, settle 2.55 us, function 4.3 mV, wake 10.6 us
+========================================  ========  ====================================================================
 
 Open points
 -----------
 
-- sh_pedestal_inputs misses at code 1023 with a 2 kohm source (up to 1.66 mV).
-- The fine-gate dummies turn on 0.72-0.77 ns after their device at ff, -40 C, 5.5 V.
+- The fine-gate dummies turn on 0.72-0.77 ns after their device at ff, -40 C, 5.5 V
+  (threshold crossings, earlier rinda_sh), 1.00 ns n and 0.80 ns p between 50% points now.
 - Mid-scale residue at 63 ns at ss, 105 C, 4.5 V (16->512 0.63 mV, 256->768 0.18 mV, before
   the servo tails went to 10 uA). The dac_residue row (256<->768 and full scale) is met.
-- The vbn line reads 6.49 uA at ss, -40 C, VDDA 5.5 V against 6.25 uA (see Crossings of
-  the ranges).
+- hold_droop is met at ff_hot, 105 C by 0.025 mV only, where the hold node's leakage pulls
+  code 1023 down.
+- The bias change lowered psrr_db at ff_hot from 60.4 to 58.2 dB through the buffer.
+- The dacstep pedestal at ff, 105 C, VDDA 4.5 V reads -1.43 mV at code 768 against 1.5 mV
+  (Crossings of the ranges).
 - The gray bench has not been run, and chain only with 4 samples at tt.
 - The slice misses drive at ss, 105 C (16.7 mV, column 8 at code 1023).

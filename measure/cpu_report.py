@@ -18,10 +18,13 @@ def run_time(log_text):
 
 
 def collect(top):
-    """[(relative run folder, seconds or None)] for every run.log below `top`."""
+    """[(relative run folder, seconds or None)] for every ngspice run below `top`.
+
+    A run folder holds its deck (run.sp) beside run.log; signoff's own logs have no deck.
+    """
     out = []
     for dirpath, _, files in sorted(os.walk(top)):
-        if "run.log" in files:
+        if "run.log" in files and "run.sp" in files:
             with open(os.path.join(dirpath, "run.log"), errors="replace") as f:
                 out.append((os.path.relpath(dirpath, top), run_time(f.read())))
     return out

@@ -16,6 +16,7 @@ def test_totals_and_unfinished_run_fails(tmp_path, capsys):
         d = tmp_path / "spec" / bench / corner
         d.mkdir(parents=True)
         (d / "run.log").write_text(f"Total elapsed time (seconds) = {sec} \n")
+        (d / "run.sp").write_text("deck\n")
     assert cpu_report.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "bench loop: 2.00 CPU-min" in out
@@ -24,7 +25,20 @@ def test_totals_and_unfinished_run_fails(tmp_path, capsys):
     d = tmp_path / "spec" / "psrr" / "tt"
     d.mkdir(parents=True)
     (d / "run.log").write_text("ngspice stopped\n")
+    (d / "run.sp").write_text("deck\n")
     assert cpu_report.main([str(tmp_path)]) == 1
+
+
+def test_signoff_logs_without_a_deck_are_not_runs(tmp_path, capsys):
+    d = tmp_path / "spec" / "loop" / "tt"
+    d.mkdir(parents=True)
+    (d / "run.log").write_text("Total elapsed time (seconds) = 45 \n")
+    (d / "run.sp").write_text("deck\n")
+    f = tmp_path / "faults" / "clean-spec"
+    f.mkdir(parents=True)
+    (f / "run.log").write_text("signoff: spec check\n")
+    assert cpu_report.main([str(tmp_path)]) == 0
+    assert "over 1 runs" in capsys.readouterr().out
 
 
 def test_no_logs_fails(tmp_path):
