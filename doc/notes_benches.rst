@@ -85,8 +85,8 @@ below). The limit is 0.5 mV, the only room left in the drive budget.
      - **0.530**
      - 66 mV
 
-The slow-hot crossing (ss_cold at 105 C) meets the limit with 0.26 mV. The fast corner
-misses it at both temperatures, with code 0 the worst held code there (note 4 below). The
+These figures come before the rail-bypass fix of note 4, which brought the fast corner
+under the limit. The slow-hot crossing (ss_cold at 105 C) met it already. The
 held codes start within 3.2 mV of ideal at every corner run, which is the sample gate's
 pedestal and the buffer's kickback together.
 
@@ -255,9 +255,13 @@ Design failures
    adds about 0.2 mV at code 0 when cold, for a reason not found yet. The fix belongs to
    rinda_sh: less charge drawn from vf after the bypass opens, for example a bypass that
    stays on until the last driver has switched, or fewer vf-driven gates on the hold node.
-   No fix is in yet, and the row stands as missed at ff_hot. Note that between lines, when
-   no load comes, the node floats until vf has recovered completely, and the same coupling
-   then gives about 2 mV at code 0 at ff_hot (an estimate, not run).
+   Fix (rinda_sh, described with its figures in the DAC and sample-gate notes, item 14):
+   the bypass stays on until the last driver of the opening has switched, so their charge
+   comes from VDDA. The row now reads 0.214 / 0.388 (tt), 0.196 / 0.341 (ss_cold) and
+   0.279 / 0.475 mV (ff_hot) at -40 / 105 C, the last 0.025 mV under the limit, where the
+   hold node's junction leakage pulls code 1023 down. The table above keeps the figures
+   before the fix. Between lines, when no load comes, the node still floats for longer
+   than a line (an estimate of about 2 mV at code 0 at ff_hot before the fix, not run).
 5. **The first line is not a running line.** At tt, 105 C (schematic rinda_buf) the
    filtered rail after the first sample stood 21 mV above its level after the second,
    because in the first line the DAC was already at the sampled code and did not swing
