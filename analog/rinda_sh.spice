@@ -40,6 +40,9 @@ XCf  vf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * that draws from vf, so the drivers' charge comes from VDDA rather than from C_f. Its own
 * gate runs from VDDA and takes nothing from vf.
 XMby vf gby vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* rail keeper: after a VDDA ramp, while held, vf recovers through R_f alone (about 16 us) and
+* the held gates would not turn off; this diode brings vf to VDDA - Vt at once, then stays off
+XMkp vf vf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bypass delay after gdn, a small inverter into about 120 kohm and 0.2 pF (about 20 ns)
 XB1n by1 gdn vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

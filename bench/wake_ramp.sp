@@ -64,7 +64,6 @@ Xsh4 dac_o4 0 vrefh vdda 0 hold4 rinda_sh
 Xsh1 dac_o1 samp1_h vrefh vdda 0 hold1 rinda_sh
 Cw_hold1 hold1 0 2f
 Xbuf1 hold1 vo1 vo1 outa1_h outa1_hb outb1_h outb1_hb buf_en_h buf_en_hb vbn vbp vdda 0 col1 col2 rinda_buf
-Cw_vo1 vo1 0 5f
 Cw_col1 col1 0 20f
 Cw_col2 col2 0 20f
 Xp1 col1 far1 panel
@@ -72,11 +71,12 @@ Xp2 col2 far2 panel
 
 .save v(far1) v(ready) v(outa1)
 .control
-tran 5n 22.61u 0 10n
+tran 5n 25.5u 0 10n
 let t_en = 10.5005u
 
 * column 1's first code, 1023, comes from the first line of tests/cases/slice_lines.txt
-* last sample of far1 outside 10 mV of code 1023 (the record ends 2.5 us after slot a_1)
+* last sample of far1 outside 10 mV of code 1023; the record ends 15 us after en, just
+* before line 2 moves column 1 to code 0
 let out = abs(v(far1) - 4.1962) gt 0.01
 let n = length(out)
 let t_last = vecmax(time * out)

@@ -62,3 +62,9 @@ With ``as_printed = ["residue_mv"]`` on the dacstep bench, the dac_residue row n
 its verdict at tt with low passives, where the first run printed none.
 
 The level shifter has no passives, so its two tt cases are equal.
+
+The whole slice, with the drawn buffer extracted, was also run once at the slow-hot
+crossing (``signoff sim signoff/rinda.toml slice --corner ss_cold --at temp=105``). Before
+the bias lines were decoupled it missed drive with 16.7 mV (buffer notes, item 10). With
+the final netlists it reads drive 6.90 mV, settle 1.23 us, function 3.91 mV and wake
+10.57 us, all met.

@@ -28,14 +28,13 @@ First review of the plan
        VL's end, V_seg/R_b each from a replica string held at the references by two servo
        amplifiers (S2), so the selectors carry only the mismatch current.
      - ``dacdc`` bench (DC error at codes 0 15 16 511 512 1008 1023, mismatch current
-       ``di_ua``) at tt, ss_cold, ff_hot: dc_own_err_mv (against the DAC's own reference pins) 0.56 / 0.42 / 0.78 mV at tt / ss_cold / ff_hot, row dac_dc met; against the ideal code voltages, with the bench's 2 ohm source drops inside, dc_err_mv 1.51 / 1.27 / 1.84 mV; di_ua 0.19 / 0.15 / 0.26 uA (under 2% of I_b), closing CI run of 2026-12-22 (schematic). gray_inl: pending (the model,
-       step 3).
+       ``di_ua``) at tt, ss_cold, ff_hot: dc_own_err_mv (against the DAC's own reference pins) 0.56 / 0.42 / 0.78 mV at tt / ss_cold / ff_hot, row dac_dc met; against the ideal code voltages, with the bench's 2 ohm source drops inside, dc_err_mv 1.51 / 1.27 / 1.84 mV; di_ua 0.19 / 0.15 / 0.26 uA (under 2% of I_b), closing CI run of 2026-12-22 (schematic). gray_inl: pending (the model).
    * - R2
      - String mismatch budget without the resistor head: 3 sigma 0.85 LSB at mid-string.
      - blocks gray_inl
      - Segments W 20 um, L 6.4 um (head and body), separate instances.
      - Segment sizes in ``analog/rinda_dac.spice``; the 30-sample gray run and the segment
-       sigma print: pending (gray bench, step 3).
+       sigma print: pending (gray bench).
    * - R3
      - The DAC's settling is not one pole: ROM bus junctions make the sum of open-circuit
        time constants 17 ns, residue 5 mV at ss_cold.
@@ -50,7 +49,7 @@ First review of the plan
        delay), half-size dummies on the fine gate. The fine gate is 1/5 of the main one, not
        the plan's 1/10: at 1/10 its R_on x C_H at 3.2 V, hot, was as long as its wait, and
        a third of the main gate's charge stayed (2.8 mV at code 768, tt, 105 C).
-     - ``dacstep`` pedestal_mv: pedestal_mv 0.86 / 1.46 (tt, -40 / 105 C), 1.13 / 1.94 (ss_cold), 1.17 / 1.35 (ff_hot): the slow-hot crossing misses the 1.5 mV row sample_pedestal (pending), closing CI run of 2026-12-22 (schematic); scratch runs of ``rinda_sh`` at codes
+     - ``dacstep`` pedestal_mv: pedestal_mv 0.86 / 1.46 (tt, -40 / 105 C), 1.13 / 1.94 (ss_cold), 1.17 / 1.35 (ff_hot): the slow-hot crossing missed the 1.5 mV row sample_pedestal in the first landing (closing CI run of 2026-12-22, schematic); met since the main-gate dummies (V2); scratch runs of ``rinda_sh`` at codes
        0, 512, 1023 over tt, ss_cold, ff_hot and ss/105 C/4.5 V: at most 1.46 mV (code
        1023, ss/105 C/4.5 V), recorded in doc/notes.rst.
    * - R5
@@ -62,8 +61,8 @@ First review of the plan
        2.2 ns after its device, the last by 22.6 to 23.9 ns (scratch runs at tt,
        ss/-40 C, ss/105 C and ff/105 C).
      - ``chain`` bench (shifter-driven gate, 30 samples): uniformity mean +/- 3 sigma +12.58 / -12.44 mV against +/- 24 mV (tt, 30 samples), closing CI run of 2026-12-22 (schematic). The
-       rinda_sh pedestal across 1.2-1.6 V inputs and at ss/-40 C/VDDD 1.62 V/VDDA 5.5 V:
-       pending.
+       rinda_sh pedestal across 1.2-1.6 V inputs and at ss/-40 C/VDDD 1.62 V/VDDA 5.5 V: row
+       sh_pedestal_inputs (bench shped), worst 1.25 mV after the last sample-gate change.
    * - R6
      - 5 V switches are slowest hot, yet no locked corner is slow and hot.
      - blocks drive at a crossing
@@ -83,7 +82,8 @@ First review of the plan
        drain bootstrapped (notes_buf). The ``psrr`` bench keeps the open gate, its
        shifter, drivers and dummies, and sets the node's DC through a 1 Gohm tie.
      - ``psrr`` at tt, ss_cold, ff_hot: psrr_db 55.3 / 56.3 / 55.5 dB at tt / ss_cold / ff_hot; hold_op_dev_mv -1.2 / -1.2 / -11.4 mV (within 15 mV); psrr_tie_delta_db at most 0.006 dB (under 0.1 dB), closing CI run of 2026-12-22 (schematic); hold_op_dev_mv and the 10 Gohm
-       change printed. The 100 kHz ripple transient at ff_hot: pending.
+       change printed. The 100 kHz ripple transient at ff_hot: row rejection_ripple (bench ripple), 58.2 dB
+       after the last bias change.
    * - R8
      - VDDA ramps with VREFH held: the VREFH switch's junction to an n-well on VDDA
        forward biases; the string back-feeds VDDA.
@@ -150,8 +150,8 @@ Review of the plan against the first circuit
      - may block gray_inl
      - Servo amplifiers hold the replica string's ends at VREFH and VREFL and set the
        source and sink gates (rinda_dac).
-     - ``dacdc`` DC error and ``di_ua``: dc_own_err_mv (against the DAC's own reference pins) 0.56 / 0.42 / 0.78 mV at tt / ss_cold / ff_hot, row dac_dc met; against the ideal code voltages, with the bench's 2 ohm source drops inside, dc_err_mv 1.51 / 1.27 / 1.84 mV; di_ua 0.19 / 0.15 / 0.26 uA (under 2% of I_b), closing CI run of 2026-12-22 (schematic). The amplifiers' stability and start-up
-       entries: pending.
+     - ``dacdc`` DC error and ``di_ua``: dc_own_err_mv (against the DAC's own reference pins) 0.56 / 0.42 / 0.78 mV at tt / ss_cold / ff_hot, row dac_dc met; against the ideal code voltages, with the bench's 2 ohm source drops inside, dc_err_mv 1.51 / 1.27 / 1.84 mV; di_ua 0.19 / 0.15 / 0.26 uA (under 2% of I_b), closing CI run of 2026-12-22 (schematic). Rows dac_servo_stability (bench servo, worst
+       60.7 deg) and dac_servo_start (worst 1.24 us).
    * - S3
      - After power-up the filtered rail lags VDDA by tens of microseconds; wells on it
        forward bias under a held DAC voltage.
@@ -160,7 +160,8 @@ Review of the plan against the first circuit
        VREFH (no node they touch exceeds VREFH); the filtered rail now carries only the
        drivers' pull-ups. A bypass switch ties the rail to VDDA while sampling.
      - ``startup`` ramp: ramp_fwd_mv fell from 935 mV (wells on the rail) to 0 at tt. The
-       wake run at code 1023 with ``en`` rising as the ramp ends: pending.
+       wake run at code 1023 with ``en`` rising as the ramp ends: row wake_ramp_end (bench
+       wake_ramp), 10.30 us at every corner.
    * - S4
      - The drivers' switching current pulls the filtered rail down (0.66 V estimated); a
        held node above the rail then forward biases a well at 105 C.
@@ -169,5 +170,55 @@ Review of the plan against the first circuit
        on VREFH (S3), so the rail no longer reaches the hold node through a junction.
      - Scratch run of ``rinda_sh`` at ss, 105 C, 4.5 V over 30 us of line-rate sampling
        from an empty rail: the rail's lowest value 4.443 V (57 mV below VDDA), droop of a
-       held 4.196 V 0.15 mV over a hold (doc/notes.rst). A hold bench in the project:
-       pending.
+       held 4.196 V 0.15 mV over a hold (doc/notes.rst). Row hold_droop (bench hold, every corner at
+       -40 and 105 C): worst 0.475 mV (ff_hot, 105 C) after the rail-bypass change.
+
+Review of the first slice on transistors
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - VDDA 4.5 V, held code 1023 (or 0): the buffer's pMOS input followers cut off and
+       VDDA reaches the floating hold node, -26 dB at ss, 105 C; the rejection row looks at
+       mid-code only.
+     - blocks rejection at full scale
+     - A clamp pMOS in each follower's well holds its source at a VSS-referred level (vcl
+       from two nMOS diodes) once the input passes about 2.7 V (buffer notes, item 9).
+     - Project row rejection_ends (bench ``psrr_ends``, .ac, codes 0 and 1023, VDDA 4.5 and
+       5.5 V at every corner, extracted buffer): worst 41.9 dB (ff_hot, code 1023, 4.5 V)
+       in the runs after the last block change, against 34 dB; the closing CI run's figure
+       is in the README.
+   * - V2
+     - sample_pedestal 1.94 mV at ss_cold with 105 C against 1.5 mV.
+     - costs drive margin
+     - Second attempt: half-size dummies on the main gate too, each on 2.5 to 7 ns after its
+       device (DAC and sample-gate notes, item 11). No third attempt was needed.
+     - ``dacstep`` at -40 and 105 C at every corner: worst 0.99 mV (ff_hot, -40 C) after the
+       last sample-gate change (schematic); the pedestal over driven inputs, row
+       sh_pedestal_inputs, worst 1.25 mV.
+   * - V3
+     - asleep_forward 294 mV against 300 mV at ff_hot.
+     - margin
+     - Not lowered. The bench prints the junction's current (asleep_junction_na): at most
+       1.3 nA for a few microseconds of the ramp at ff_hot, which is harmless (DAC notes,
+       VDDA ramp).
+     - ``ramp_asleep``: asleep_fwd_mv and asleep_junction_na at every corner.
+   * - V4
+     - ``bench/dacdc.sp`` took sleep currents from an operating point.
+     - rule
+     - Dropped; the sleep row comes from the ``sleep`` transient.
+     - ``dacdc`` prints no sleep figure.
+   * - V5
+     - Files opened with long summaries and cited the plan, its reviews and a tracker.
+     - style
+     - Every block, bench, RTL and measurement file restyled: a line or two before the code,
+       labels, the reason beside each size; the facts moved to doc/.
+     - Read again at the end of this work.

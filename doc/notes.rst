@@ -1,10 +1,11 @@
 RINDA design notes
 ==================
 
-Each design failure met while building the first cut of the slice, with its cause and
-fix, and what was run. The notes of the level shifter and sequencer, the buffer and the
-DAC follow as their own sections (``notes_seq.rst``, ``notes_buf.rst``, ``notes_dac.rst``,
-included below). All figures come from schematic simulations (no layout is drawn yet).
+Each design failure met while building the slice, with its cause and fix, and what was
+run. The sections that follow cover the sequencer and level shifter, the buffer, the DAC
+with the sample gate and bias, the corner benches, the drawn buffer and the crossings.
+Figures in the numbered items below come from the schematic before the buffer was drawn;
+later sections say for each figure whether the buffer was extracted.
 
 Bias, sample-and-hold, slice and benches
 ----------------------------------------
@@ -69,8 +70,8 @@ Bias, sample-and-hold, slice and benches
     last dummy is on by 22.6 to 23.9 ns after samp falls (scratch, ss/-40 C, ss/105 C,
     ff/105 C, tt), before the next code reaches dac_out (25 ns plus the shifter and
     driver delays). dacstep pedestal_mv, worst over its codes: tt 0.86 / 1.46 mV (-40 /
-    105 C), ff_hot 1.17 / 1.35, ss_cold 1.13 / 1.94: the slow-hot crossing still misses
-    the 1.5 mV budget (listed in signoff/pending).
+    105 C), ff_hot 1.17 / 1.35, ss_cold 1.13 / 1.94: the slow-hot crossing still missed
+    the 1.5 mV budget, which the main-gate dummies later closed (DAC notes, item 11).
 13. **The bias could stay half on while asleep.** With en low, MA is off and its drain
     nd floated up on P2's leakage, turning MB on, which pulled vbp down against its
     W = 1 um clamp (a DC operating point of the DAC's bench found vbp at 4.41 V and about
@@ -82,3 +83,9 @@ Bias, sample-and-hold, slice and benches
 .. include:: notes_buf.rst
 
 .. include:: notes_dac.rst
+
+.. include:: notes_benches.rst
+
+.. include:: layout.rst
+
+.. include:: crossings.rst

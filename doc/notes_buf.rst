@@ -99,6 +99,25 @@ Design failures, causes and fixes
    signoff/rinda.toml slice --corner ss_cold --at temp=105``): drive 1.75 mV, settle
    1.30 us, function 2.65 mV, wake 10.53 us (0.96 mV, 1.28 us, 2.69 mV, 10.48 us before).
 
+10. **Drive 16.7 mV at ss, 105 C, VDDA 4.5 V once the buffer was extracted.** The slice
+    at the slow-hot crossing (``signoff sim signoff/rinda.toml slice --corner ss_cold --at
+    temp=105``) read 16.7 mV on column 8 rising to code 1023, and the error grew from
+    buffer 1 to buffer 4 (-0.6, +2.0, +7.6, +16.7 mV on the even columns of line 2). With
+    the schematic buffer the same run read 1.75 mV. A run that saved the hold nodes, vbp,
+    vbn and fpp showed the cause: while the four buffers slew, their source units' drains
+    pull vbp up by up to 18 mV, the source current falls, and vcl (two nMOS diodes at high
+    overdrive on one source unit) falls with it, so the clamped follower source fpp sits up
+    to 100 mV low. After the gate opens vbp recovers, fpp rises, and about 8% of that rise
+    reaches the floating hold node through the follower's gate and the extracted 6 fF from
+    inp to fpp. Buffer 4 samples while the other three are still slewing, so it sees the
+    largest disturbance. Fix: 5 pF of MIM on vbp (to VDDA) and on vbn (to VSS) in
+    rinda_bias. The same crossing then reads drive 6.90 mV (worst now column 2 falling to
+    code 0 in line 3, -6.9 mV; column 8 rising +1.65 mV), settle 1.23 us, function
+    3.91 mV, wake 10.57 us. 10 pF was not taken: 5 pF already slows the bias start-up from
+    0.4-0.5 us to 1.16-1.38 us (startup row, 2 us). Making vcl itself insensitive to the
+    bias current (low-overdrive diodes with a decoupling capacitor) would need a change of
+    the drawn buffer and is not done.
+
 What was run (final netlist)
 ----------------------------
 

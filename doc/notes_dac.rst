@@ -501,6 +501,16 @@ Design failures
     5.5 V at ss, -40 C, while the vbp line rose 4.4%. Fix: the cascode Pc3, whose gate
     vcas sits one Vgs under vbp, so P3's drain follows vbp. The cascode took the line down
     by 10 to 18%, so P3 and Pc3 went to W 11 and RS to about 190 kohm to centre both lines.
+16. **No wake after a VDDA ramp at ss_cold (wake_ramp 999 us, first code held 36 mV low).**
+    The bypass of failure 14 is driven from VDDA and is fully off while the node is held.
+    The first bypass, gated with the main pMOS from vf, had also pulled a low vf up while
+    held, since its gate sat at vf. Without it, after a 10 us VDDA ramp vf recovered
+    through R_f alone, and at the first slot the held gates' off level (vf) was too low at
+    ss, -40 C, so the gate did not open cleanly and the hold node followed dac_out. Fix: a
+    diode-connected pMOS keeper (W 1, L 0.5) from VDDA to vf, which brings vf to VDDA less
+    a threshold at once and is off once the bypass has refreshed vf. wake_ramp now reads
+    10.30 / 10.31 / 10.31 us at ss_cold / tt / ff_hot; hold at ff_hot 0.279 / 0.473 mV and
+    dacstep pedestal at ff_hot, -40 C 0.99 mV are unchanged (``signoff sim`` of each bench).
 
 Runs
 ----

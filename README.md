@@ -8,9 +8,10 @@ columns in eight 100 ns slots of each 5.45 us line, and each buffer drives two c
 turn through its two output switches. Supplies: VDDA 4.5 to 5.5 V, VDDD 1.62 to 1.98 V,
 -40 to 105 C; references 0.3 V and 4.2 V from outside; one LSB is 3.81 mV.
 
-This first cut is the whole slice on transistors (schematics with estimated wire loads);
-nothing is drawn yet. Later work closes corners and mismatch, draws and extracts the
-buffer, and brings the real-number model, the logic flow and the datasheet.
+The whole slice is on transistors, and the buffer with its two output switches is the
+drawn core: a klayout.db script draws it, and every bench simulates its extracted netlist.
+The other blocks are schematics with estimated wire loads. The real-number model, the
+gray-level rows, the logic bench and flow, and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -39,77 +40,96 @@ buffer, and brings the real-number model, the logic flow and the datasheet.
 | rinda_bias | analog/rinda_bias.spice | self-biased current reference, start-up, power-down |
 | rinda_dac | analog/rinda_dac.spice | 64-segment string, ROM selectors, current-fed sub-string |
 | rinda_sh | analog/rinda_sh.spice | two-step sample gate, dummies, filtered drivers, C_H |
-| rinda_buf | analog/rinda_buf.spice | rail-to-rail class-AB buffer, two output switches |
-| slice | analog/rinda_slice.spice | the eight-column slice with estimated wires (benches include it) |
+| rinda_buf | analog/rinda_buf.spice, layout/rinda_buf.py | rail-to-rail class-AB buffer, two output switches; drawn and extracted |
+| slice | analog/rinda_slice.spice | the eight-column slice with estimated wires between the blocks (benches include it) |
 
 ## Results
 
-All figures come from the **schematic** (every block on transistors with estimated wire
-loads; nothing is drawn or extracted yet, and no figure here comes from the model). They
-were made by the closing CI run of 2026-12-22: `bash .ci/run` on a clean clone, whose
-`signoff run signoff/rinda.toml` ran every bench at tt, ss_cold and ff_hot (the locked
-corners) and wrote `build/signoff/rinda/spec/table.md`. The verdict is **SIGNOFF OPEN**:
-every failure is listed in `signoff/pending`.
+Every figure below comes from the closing CI run, `bash .ci/run` on a clean clone with an
+empty HOME (2026-12-23), whose `signoff run signoff/rinda.toml` ran each bench at tt,
+ss_cold and ff_hot and wrote `build/signoff/rinda/spec/table.md`, unless the row says
+otherwise. "Extracted" means the bench simulated the drawn buffer's extracted netlist
+with every other block as a schematic; no figure here comes from the model. The verdict
+of the models configuration is **SIGNOFF OPEN**: every open item is in `signoff/pending`.
+The drawn buffer's configuration (`signoff/rinda_buf.toml`, kind analog) ends **SIGNOFF
+PASS**.
 
 Locked rows of the specification:
 
-| Row | Figure (bench) | Limit | Worst (where) | Other corners | Status |
+| Row | Figure (bench) | Limit | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| function | slice.func_err_mv | <= 10 mV, tt | 1.02 mV (tt) | ss_cold 0.87, ff_hot 1.43 (not judged) | met |
-| drive | slice.drive_err_mv | <= 10 mV | 1.38 mV (tt) | ss_cold 1.11, ff_hot 0.94 | met on the schematic; the row asks for extracted buffers (not drawn yet) |
-| settle (stretch) | slice.settle_us | <= 1.8 us | 1.13 us (ss_cold) | tt 1.07, ff_hot 1.02 | met (stretch) |
-| wake | slice.wake_us | <= 15 us | 10.35 us (ff_hot) | tt 10.22, ss_cold 10.27 | met |
-| uniformity | chain.mid_dev_mv, 30 samples | mean +/- 3 sigma within +/- 24 mV | +12.58 / -12.44 mV (tt) | (tt only) | met |
-| rejection | psrr.psrr_db | >= 34 dB | 55.3 dB (tt) | ss_cold 56.3, ff_hot 55.5 | met on the schematic; the row asks for the extracted buffer |
-| sleep | sleep.i_sleep_ua | <= 3 uA, ff_hot | 0.20 uA (ff_hot) | | met |
-| power | power.p_static_mw | <= 6 mW, tt | 4.59 mW (tt) | | met |
-| stability | loop.pm_deg | >= 45 deg | 62.9 deg (ff_hot) | tt 66.2, ss_cold 73.9 | met |
-| startup | startup.t_start_us | <= 2 us | 0.41 us (ff_hot) | tt 0.35, ss_cold 0.31 | met |
-| gray_inl, gray_monotonic, gray_dnl | gray.* (model) | | not built | | open: the model comes in step 3 |
-| model_agreement | agree.err_mv | | not built | | open: step 3 |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | seq.*, flow.* | | not built | | open: step 3 |
-| core_area (stretch) | $core.area_um2 | | not drawn | | open: step 2 |
+| function | slice.func_err_mv | <= 10 mV, tt | 2.06 mV (tt) | extracted | met |
+| drive | slice.drive_err_mv | <= 10 mV | 5.33 mV (ff_hot); tt 4.33, ss_cold 3.28 | extracted | met |
+| settle (stretch) | slice.settle_us | <= 1.8 us | 1.11 us (ss_cold) | extracted | met |
+| wake | slice.wake_us | <= 15 us | 10.42 us (ff_hot) | extracted | met |
+| uniformity | chain.mid_dev_mv, 30 samples | within +/- 24 mV | -12.93 / +9.25 mV (tt) | extracted | met |
+| rejection | psrr.psrr_db | >= 34 dB | 58.2 dB (ff_hot) | extracted | met |
+| sleep | sleep.i_sleep_ua | <= 3 uA, ff_hot | 0.21 uA | extracted | met |
+| power | power.p_static_mw | <= 6 mW, tt | 4.73 mW | extracted | met |
+| stability | loop.pm_deg | >= 45 deg | 55.3 deg (ff_hot) | extracted | met |
+| startup | startup.t_start_us | <= 2 us | 1.38 us (ff_hot) | schematic bias | met |
+| core_area (stretch) | rinda_buf.area_um2 | reported | 18,097 um2 (98.3 x 184.0 um) | layout | reported |
+| gray_inl, gray_monotonic, gray_dnl | gray.* | | not built | model | open |
+| model_agreement | agree.err_mv | | not built | model | open |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | seq.*, flow.* | | not built | | open |
 
-The project's own rows (signoff/rinda.toml; the plan's block budgets):
+The project's own rows (`signoff/rinda.toml`):
 
-| Row | Figure (bench) | Limit | Worst (where) | Status |
-|---|---|---|---|---|
-| dac_residue | dacstep.residue_mv | <= 0.5 mV | 0.112 mV (ss_cold at 105 C) | met |
-| sample_pedestal | dacstep.pedestal_mv | <= 1.5 mV | 1.94 mV (ss_cold at 105 C); tt 0.86 / 1.46, ff_hot 1.17 / 1.35 at -40 / 105 C | **missed** at the slow-hot crossing (pending) |
-| dac_dc | dacdc.dc_own_err_mv | <= 1 mV | 0.78 mV (ff_hot) | met |
-| ls_delay | lsdelay.ls_delay_ns | <= 10 ns | 1.29 ns (ss_cold, VDDA 4.5 V) | met |
-| bias_vbn, bias_vbp | bias.ibn_ua, bias.ibp_ua | 3.75 to 6.25 uA | 4.71 to 5.68 uA | met |
-| ramp_forward, ramp_backfeed | startup.ramp_fwd_mv, ramp_vdda_sink_ua | <= 300 mV, <= 1 uA | 0.00002 mV, 0.54 uA (ss_cold) | met |
-| asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 294 mV (ff_hot), 0.00008 uA (ff_hot) | met (294 mV: little margin) |
+| Row | Figure (bench) | Limit | Worst (where) | Source | Status |
+|---|---|---|---|---|---|
+| rejection_ends | psrr_ends.psrr_db, codes 0 and 1023, VDDA 4.5 and 5.5 V | >= 34 dB | 41.9 dB (ff_hot, 1023, 4.5 V) | extracted | met |
+| rejection_ripple | ripple.ripple_psrr_db, 100 kHz transient | >= 34 dB, ff_hot | 58.2 dB | extracted | met |
+| uniformity_extremes | chain.mid_dev_mv, 30 samples each | within +/- 24 mV, ss_cold and ff_hot | -13.33 / +9.93 mV (ss_cold) | extracted | met |
+| hold_droop | hold.droop_mv, -40 and 105 C | <= 0.5 mV | 0.473 mV (ff_hot, 105 C) | extracted | met |
+| wake_ramp_end | wake_ramp.wake_us | <= 15 us | 10.31 us (tt, ff_hot) | extracted | met |
+| dac_residue | dacstep.residue_mv, -40 and 105 C | <= 0.5 mV | 0.099 mV (ss_cold, 105 C) | schematic | met |
+| sample_pedestal | dacstep.pedestal_mv, -40 and 105 C | <= 1.5 mV | 0.99 mV (ff_hot, -40 C) | schematic | met |
+| sh_pedestal_inputs | shped.pedestal_mv, VDDA 4.5 and 5.5 V | <= 1.5 mV | 1.25 mV (ss_cold, 4.5 V) | schematic | met |
+| dac_dc | dacdc.dc_own_err_mv | <= 1 mV | 0.77 mV (ff_hot) | schematic | met |
+| dac_servo_stability | servo.pm_deg | >= 45 deg | 61.8 deg (ss_cold) | schematic | met |
+| dac_servo_start | servo.t_servo_us | <= 2 us | 1.25 us (ff_hot) | schematic | met |
+| ls_delay | lsdelay.ls_delay_ns, VDDA 4.5 and 5.5 V | <= 10 ns | 1.29 ns (ss_cold, 4.5 V) | schematic | met |
+| bias_vbn, bias_vbp | bias.ibn_ua, bias.ibp_ua | 3.75 to 6.25 uA | 4.82 to 5.34 uA | schematic | met |
+| ramp_forward, ramp_backfeed | startup.* | <= 300 mV, <= 1 uA | 0.0002 mV, 0.54 uA (ss_cold) | extracted | met |
+| asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 293.8 mV (ff_hot, 1.3 nA through the junction), 0.0001 uA | extracted | met |
+| stability (drawn buffer alone) | loop_buf: loop.pm_deg, `signoff/rinda_buf.toml` | >= 45 deg | 55.0 deg (ff_hot) | extracted | met |
 
-Outside CI, the slice at the slow-hot crossing (ss, 105 C, VDDA 4.5 V, high passives:
-`signoff sim signoff/rinda.toml slice --corner ss_cold --at temp=105`, schematic, same
-commit): drive 0.96 mV, settle 1.28 us, function 2.69 mV, wake 10.48 us (design review R6).
+Both planted faults are caught: the level shifter's loads drawn too strong
+(`tests/faults/ls_loads_too_strong.patch`) fails ls_delay, and a unit of the nMOS input
+pair wired to the other folding node (`tests/faults/pair_unit_wrong_side.patch`) fails
+LVS. The drawn buffer has no DRC error in the kit's KLayout deck or in Magic's rules and
+matches its schematic (doc/layout.rst).
 
-CPU: the slice bench (wake and four lines, 33 us, about 1,300 MOSFETs with the
-sequencer in d_cosim) took 504 to 683 s of ngspice time at tt on one thread over the four
-closing CI runs of 2026-12-22 (same figures each time; ngspice here prints elapsed time
-only, and each run is one single-thread process, so the spread is the machine's load);
-all 65 ngspice runs of a sign-off took 44 to 57 CPU-minutes (8.7 to 11.4 minutes of wall
-time on 8 cores), as `.ci/run` prints from the runs' logs.
+Outside CI, at the slow-hot crossing (ss, 105 C, VDDA 4.5 V, high passives;
+`signoff sim signoff/rinda.toml slice --corner ss_cold --at temp=105`, extracted buffer,
+final netlists): drive 6.90 mV, settle 1.23 us, function 3.91 mV, wake 10.57 us. Every
+block's shortest bench at the other crossings is in doc/crossings.rst.
+
+CPU: the slice bench with the extracted buffer takes 923 to 1109 s of ngspice time a
+corner on one thread, over the 15-minute budget (listed in `signoff/pending`). The closing
+CI run's ngspice time was CI_CPU CPU-minutes over CI_RUNS runs, CI_WALL minutes of wall time on 8
+cores, as `.ci/run` prints from the runs' logs.
 
 ## Use
 
 Two commands, from the project's root:
 
 ```
-make slice     # the main job: the whole slice at the typical corner (about 10 minutes)
+make slice     # the main job: the whole slice at the typical corner (about 16 minutes)
 make test      # the tests: measurement tests, the sequencer's bench, and signoff run
 ```
 
-`make slice` builds the co-simulated sequencer (Icarus) and runs the slice bench at tt
-through `signoff sim`; `make bench B=NAME C=CORNER` runs any other bench at one corner.
-`make test` is what CI runs (`.ci/run`); its sign-off part takes 9 to 11 minutes on 8
-cores (44 to 57 CPU-minutes of ngspice).
+`make slice` builds the co-simulated sequencer (Icarus) and the drawn buffer's GDS, and
+runs the slice bench at tt through `signoff sim`; `make bench B=NAME C=CORNER` runs any
+other bench at one corner. `make test` is what CI runs (`.ci/run`): the measurement
+tests, the sequencer's bench, and `signoff run` on both configurations. `make gds` builds
+the buffer's GDS, `make layout-png` redraws doc/rinda_buf_layout.png from it, and `make
+crossings` runs each block's shortest bench at the crossings of the specified ranges.
 
 The project needs these tools on the machine: ngspice 45 (with XSPICE d_cosim), Icarus
-Verilog 13, python3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and the
-sign-off command `signoff`, which judges the design against the locked specification
+Verilog 13, python3 with numpy and pytest, KLayout with its Python module (klayout.db),
+Magic and Netgen (for signoff's DRC, LVS and extraction), the SKY130 kit under
+`$PDK_ROOT`, and the sign-off command `signoff`, which judges the design against the locked specification
 (`signoff/rinda.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is
 signed off. Until every row is met it ends SIGNOFF OPEN, with every open item listed in
 `signoff/pending`, which CI prints.
@@ -118,10 +138,12 @@ signed off. Until every row is met it ends SIGNOFF OPEN, with every open item li
 
 - `analog/` the blocks, one a file, and the slice netlist
 - `rtl/rinda_seq.sv` the sequencer; `tb/` its Icarus bench and the d_cosim wrapper
-- `bench/` ngspice decks (slice, chain, psrr, loop, startup, sleep, power, dacdc,
-  dacstep, bias, lsdelay) and their includes
+- `layout/` the drawn buffer's klayout.db script and its picture's generator
+- `bench/` ngspice decks (slice, chain, psrr, psrr_ends, ripple, hold, wake_ramp, loop,
+  loop_buf, startup, ramp_asleep, sleep, power, dacdc, dacstep, servo, shped, bias,
+  lsdelay), their includes, and the crossings configuration
 - `measure/` Python that measures settling and rejection, with its tests in
   `measure/tests/`
-- `signoff/` the configuration (`rinda.toml`), the locked limits' copy and `pending`
-- `tests/cases/` inputs written for this project (the slice bench's lines)
-- `doc/` design review, design notes
+- `signoff/` the two configurations (`rinda.toml`, `rinda_buf.toml`), the locked limits' copies and `pending`
+- `tests/cases/` inputs written for this project (the slice bench's lines); `tests/faults/` the planted faults
+- `doc/` design review, design notes, the layout page and picture, the crossings
