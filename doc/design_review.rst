@@ -217,7 +217,7 @@ Review of the first slice on transistors
      - Dropped; the sleep row comes from the ``sleep`` transient.
      - ``dacdc`` prints no sleep figure.
    * - V5
-     - Files opened with long summaries and cited the plan, its reviews and a tracker.
+     - Files opened with long summaries and cited the plan and its reviews.
      - style
      - Every block, bench, RTL and measurement file restyled: a line or two before the code,
        labels, the reason beside each size; the facts moved to doc/.

@@ -46,10 +46,11 @@ gray-level rows, the logic bench and flow, and the datasheet are not built yet.
 ## Results
 
 Every figure below comes from the closing CI run, `bash .ci/run` on a clean clone with an
-empty HOME (2026-12-23), whose `signoff run signoff/rinda.toml` ran each bench at tt,
-ss_cold and ff_hot and wrote `build/signoff/rinda/spec/table.md`, unless the row says
-otherwise. "Extracted" means the bench simulated the drawn buffer's extracted netlist
-with every other block as a schematic; no figure here comes from the model. The verdict
+empty HOME (2026-12-23), on commit 82277e0, whose `signoff run signoff/rinda.toml` ran each bench at tt, ss_cold
+and ff_hot and wrote `build/signoff/rinda/spec/table.md`, unless the row says otherwise.
+"Extracted" means the bench simulated the drawn buffer's extracted netlist with every
+other block as a schematic (signoff's own table calls such rows "schematic", since the
+other blocks are); no figure here comes from the model. The verdict
 of the models configuration is **SIGNOFF OPEN**: every open item is in `signoff/pending`.
 The drawn buffer's configuration (`signoff/rinda_buf.toml`, kind analog) ends **SIGNOFF
 PASS**.
@@ -59,14 +60,14 @@ Locked rows of the specification:
 | Row | Figure (bench) | Limit | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
 | function | slice.func_err_mv | <= 10 mV, tt | 2.06 mV (tt) | extracted | met |
-| drive | slice.drive_err_mv | <= 10 mV | 5.33 mV (ff_hot); tt 4.33, ss_cold 3.28 | extracted | met |
+| drive | slice.drive_err_mv | <= 10 mV | 5.33 mV (ff_hot); tt 3.69, ss_cold 3.28 | extracted | met |
 | settle (stretch) | slice.settle_us | <= 1.8 us | 1.11 us (ss_cold) | extracted | met |
 | wake | slice.wake_us | <= 15 us | 10.42 us (ff_hot) | extracted | met |
-| uniformity | chain.mid_dev_mv, 30 samples | within +/- 24 mV | -12.93 / +9.25 mV (tt) | extracted | met |
-| rejection | psrr.psrr_db | >= 34 dB | 58.2 dB (ff_hot) | extracted | met |
+| uniformity | chain.mid_dev_mv, 30 samples | within +/- 24 mV | -13.67 / +13.24 mV (tt) | extracted | met |
+| rejection | psrr.psrr_db | >= 34 dB | 58.2 dB (ff_hot); tt 59.4, ss_cold 59.3 | extracted | met |
 | sleep | sleep.i_sleep_ua | <= 3 uA, ff_hot | 0.21 uA | extracted | met |
 | power | power.p_static_mw | <= 6 mW, tt | 4.73 mW | extracted | met |
-| stability | loop.pm_deg | >= 45 deg | 55.3 deg (ff_hot) | extracted | met |
+| stability | loop.pm_deg | >= 45 deg | 55.3 deg (ff_hot); tt 58.6, ss_cold 63.5 | extracted | met |
 | startup | startup.t_start_us | <= 2 us | 1.38 us (ff_hot) | schematic bias | met |
 | core_area (stretch) | rinda_buf.area_um2 | reported | 18,097 um2 (98.3 x 184.0 um) | layout | reported |
 | gray_inl, gray_monotonic, gray_dnl | gray.* | | not built | model | open |
@@ -79,9 +80,9 @@ The project's own rows (`signoff/rinda.toml`):
 |---|---|---|---|---|---|
 | rejection_ends | psrr_ends.psrr_db, codes 0 and 1023, VDDA 4.5 and 5.5 V | >= 34 dB | 41.9 dB (ff_hot, 1023, 4.5 V) | extracted | met |
 | rejection_ripple | ripple.ripple_psrr_db, 100 kHz transient | >= 34 dB, ff_hot | 58.2 dB | extracted | met |
-| uniformity_extremes | chain.mid_dev_mv, 30 samples each | within +/- 24 mV, ss_cold and ff_hot | -13.33 / +9.93 mV (ss_cold) | extracted | met |
+| uniformity_extremes | chain.mid_dev_mv, 30 samples each | within +/- 24 mV, ss_cold and ff_hot | -14.01 / +14.00 mV (ss_cold) | extracted | met |
 | hold_droop | hold.droop_mv, -40 and 105 C | <= 0.5 mV | 0.473 mV (ff_hot, 105 C) | extracted | met |
-| wake_ramp_end | wake_ramp.wake_us | <= 15 us | 10.31 us (tt, ff_hot) | extracted | met |
+| wake_ramp_end | wake_ramp.wake_us | <= 15 us | 10.31 us (tt); ss_cold 10.30 | extracted | met |
 | dac_residue | dacstep.residue_mv, -40 and 105 C | <= 0.5 mV | 0.099 mV (ss_cold, 105 C) | schematic | met |
 | sample_pedestal | dacstep.pedestal_mv, -40 and 105 C | <= 1.5 mV | 0.99 mV (ff_hot, -40 C) | schematic | met |
 | sh_pedestal_inputs | shped.pedestal_mv, VDDA 4.5 and 5.5 V | <= 1.5 mV | 1.25 mV (ss_cold, 4.5 V) | schematic | met |
@@ -91,7 +92,7 @@ The project's own rows (`signoff/rinda.toml`):
 | ls_delay | lsdelay.ls_delay_ns, VDDA 4.5 and 5.5 V | <= 10 ns | 1.29 ns (ss_cold, 4.5 V) | schematic | met |
 | bias_vbn, bias_vbp | bias.ibn_ua, bias.ibp_ua | 3.75 to 6.25 uA | 4.82 to 5.34 uA | schematic | met |
 | ramp_forward, ramp_backfeed | startup.* | <= 300 mV, <= 1 uA | 0.0002 mV, 0.54 uA (ss_cold) | extracted | met |
-| asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 293.8 mV (ff_hot, 1.3 nA through the junction), 0.0001 uA | extracted | met |
+| asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 292.6 mV (ff_hot, about 1.3 nA through the junction), 0.0001 uA | extracted | met |
 | stability (drawn buffer alone) | loop_buf: loop.pm_deg, `signoff/rinda_buf.toml` | >= 45 deg | 55.0 deg (ff_hot) | extracted | met |
 
 Both planted faults are caught: the level shifter's loads drawn too strong
@@ -105,10 +106,13 @@ Outside CI, at the slow-hot crossing (ss, 105 C, VDDA 4.5 V, high passives;
 final netlists): drive 6.90 mV, settle 1.23 us, function 3.91 mV, wake 10.57 us. Every
 block's shortest bench at the other crossings is in doc/crossings.rst.
 
-CPU: the slice bench with the extracted buffer takes 923 to 1109 s of ngspice time a
-corner on one thread, over the 15-minute budget (listed in `signoff/pending`). The closing
-CI run's ngspice time was CI_CPU CPU-minutes over CI_RUNS runs, CI_WALL minutes of wall time on 8
-cores, as `.ci/run` prints from the runs' logs.
+CPU: the slice bench with the extracted buffer took 1230 to 1293 s of ngspice time a
+corner on one thread in the closing CI run (923 to 1109 s in single runs on a less loaded
+machine), over the 15-minute budget (listed in `signoff/pending`). The closing CI run's
+ngspice time was 172.8 CPU-minutes over 162 runs of the models configuration and 0.3
+CPU-minutes over 3 runs of the drawn buffer's, 23 minutes of wall time in all on 8 cores,
+as `.ci/run` prints from the runs' logs. The chain bench's 90 samples take 48 of those
+CPU-minutes.
 
 ## Use
 
