@@ -273,3 +273,8 @@ Design failures
    its input pulled the floating node by up to 1.4 mV on the way (0.48 mV left at the window's
    start, read as droop). Fix: each window starts 0.5 us after its gate opened, and the
    kickback stays with its own term of the drive budget.
+7. **The wake-ramp bench could not see a wake between 12.1 and 15 us.** Its record ended
+   2.5 us after slot a_1, so any wake later than that printed 999 and failed the row
+   although the limit is 15 us (seen at ss_cold after the sample gate's bypass change,
+   whose real cause is the DAC notes' item 16). Fix: the record runs to 15 us after
+   ``en``, just before line 2 moves column 1 to code 0.

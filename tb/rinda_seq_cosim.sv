@@ -71,9 +71,9 @@ module rinda_seq_cosim (
   // The timing logic's line timer runs freely from reset: a `load` every 109 clocks,
   // whether or not the macro is READY (rinda_seq ignores a load before READY). A load
   // taken while ready carries the next line of the file; one before READY carries line
-  // 1 and does not count. The bench's `en` time sets the phase; the slice bench puts
-  // READY one clock after a load, so the first line waits a whole line: the worst wake
-  // of the RINDA architecture (Line schedule: Wake).
+  // 1 and does not count. The bench's `en` time sets the phase. In the slice bench READY
+  // rises two clocks after a load, so the first line starts 107.5 clocks after READY,
+  // 0.1 us short of the worst phase, which the wake-ramp bench takes.
   int issued;     // lines loaded while ready
   int since;      // clocks since the line timer's last load
   always @(negedge clk or negedge rst_n)
