@@ -6,6 +6,8 @@
 #   make gds          the drawn buffer's GDS from its klayout.db script (build/gds/)
 #   make layout-png   the layout picture doc/rinda_buf_layout.png from that GDS
 #   make crossings    each block's shortest bench at the crossings, once outside CI
+#   make plots        the datasheet's curves and tables from the last sign-off run
+#   make flow         the sequencer through the ORFS flow alone (build/flow)
 # Needs: ngspice 45 with XSPICE d_cosim, Icarus Verilog, python3 with numpy and pytest,
 # the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`.
 SHELL := /bin/bash
@@ -13,7 +15,7 @@ PYTHON ?= python3
 CONFIG := signoff/rinda.toml
 C ?= tt
 
-.PHONY: all cosim gds layout-png crossings slice bench test test-measure test-seq signoff clean
+.PHONY: all cosim gds layout-png crossings plots flow slice bench test test-measure test-seq signoff clean
 
 all: cosim
 
@@ -50,6 +52,17 @@ crossings: cosim gds
 	  signoff sim $(CROSSINGS) $$b --corner tt_rlow -j 1 > build/crossings/$$b.tt_rlow.log 2>&1; \
 	  signoff sim $(CROSSINGS) $$b --corner tt_rhigh -j 1 > build/crossings/$$b.tt_rhigh.log 2>&1; \
 	done; grep -h '^row' build/crossings/*.log
+
+flow:
+	bash flow/run_flow.sh
+
+# datasheet curves and tables from the last sign-off run
+RUN ?= build/signoff/rinda
+BUF_RUN ?= build/signoff/rinda_buf
+
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/ds_tables.py $(RUN) --buffer-run $(BUF_RUN)
 
 test-measure:
 	$(PYTHON) -m pytest -q measure/tests

@@ -86,6 +86,10 @@ Bias, sample-and-hold, slice and benches
 
 .. include:: notes_benches.rst
 
+.. include:: notes_model.rst
+
+.. include:: notes_logic.rst
+
 .. include:: layout.rst
 
 .. include:: crossings.rst

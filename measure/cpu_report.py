@@ -20,13 +20,19 @@ def run_time(log_text):
 def collect(top):
     """[(relative run folder, seconds or None)] for every ngspice run below `top`.
 
-    A run folder holds its deck (run.sp) beside run.log; signoff's own logs have no deck.
+    A deck run by signoff is run.sp beside run.log; a command bench runs its own decks,
+    each NAME.sp beside NAME.log. signoff's own logs have no deck beside them.
     """
     out = []
     for dirpath, _, files in sorted(os.walk(top)):
-        if "run.log" in files and "run.sp" in files:
-            with open(os.path.join(dirpath, "run.log"), errors="replace") as f:
-                out.append((os.path.relpath(dirpath, top), run_time(f.read())))
+        rel = os.path.relpath(dirpath, top)
+        for name in sorted(files):
+            stem, ext = os.path.splitext(name)
+            if ext != ".sp" or stem + ".log" not in files:
+                continue
+            with open(os.path.join(dirpath, stem + ".log"), errors="replace") as f:
+                seconds = run_time(f.read())
+            out.append((rel if stem == "run" else os.path.join(rel, stem), seconds))
     return out
 
 
@@ -37,7 +43,7 @@ def main(argv=None):
         return 2
     runs = collect(argv[0])
     if not runs:
-        print(f"cpu_report: no run.log below {argv[0]}", file=sys.stderr)
+        print(f"cpu_report: no ngspice run below {argv[0]}", file=sys.stderr)
         return 1
     bad = 0
     per_bench = {}

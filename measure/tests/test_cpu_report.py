@@ -43,3 +43,20 @@ def test_signoff_logs_without_a_deck_are_not_runs(tmp_path, capsys):
 
 def test_no_logs_fails(tmp_path):
     assert cpu_report.main([str(tmp_path)]) == 1
+
+
+def test_command_bench_decks_count_by_name(tmp_path, capsys):
+    d = tmp_path / "spec" / "gray" / "tt_sample_3"
+    d.mkdir(parents=True)
+    (d / "dac_op.sp").write_text("deck\n")
+    (d / "dac_op.log").write_text("Total elapsed time (seconds) = 6 \n")
+    (d / "pedestal.sp").write_text("deck\n")
+    (d / "pedestal.log").write_text("Total elapsed time (seconds) = 54 \n")
+    (d / "command.log").write_text("inl_lsb = 0.3\n")
+    assert cpu_report.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "bench gray: 1.00 CPU-min" in out
+    assert "over 2 runs" in out
+    (d / "sweep.sp").write_text("deck\n")
+    (d / "sweep.log").write_text("simulation interrupted\n")
+    assert cpu_report.main([str(tmp_path)]) == 1

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+"""Parameters of the slice's real-number model (rtl/rinda_model.sv) from block runs.
+
+Runs from the project's root as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set (the netlist must hold rinda_dac, rinda_bias, rinda_sh and rinda_ls, and
+rinda_buf for --buffer). It writes its decks and their logs into SIGNOFF_DIR, runs each
+in ngspice and writes the parameter file that the model reads through
++rinda_params=PATH. It exits non-zero on any ngspice error, missing output or unparsed
+line, and prints nothing to stdout, so its caller's figures stay its own.
+
+  python3 bench/model_params.py                 DAC and sample gate
+  python3 bench/model_params.py --buffer        also the buffer's settled transfer
+  python3 bench/model_params.py --out FILE      parameter file (default SIGNOFF_DIR/params.txt)
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+VREFL = 0.3
+VREFH = 4.2
+
+# codes U whose sub-string ends are measured: the ends and both sides of each boundary
+# between selector types, where the stacks' resistance steps
+END_CODES = [0, 15, 16, 32, 47, 48, 63]
+
+# sub-string tap L selected at each of those codes, so that every line of both 2-bit
+# groups of the 4-bit selector is driven once and dac_out can be checked against s_L
+END_TAPS = [0, 15, 5, 10, 3, 12, 6]
+
+# held-voltage levels of the pedestal run, codes 0 256 512 768 1023
+PEDESTAL_LEVELS = [0.3, 1.275, 2.25, 3.225, 4.196]
+PEDESTAL_START = 40e-9
+PEDESTAL_SLOT = 160e-9
+
+# input levels of the buffer run, each held for a slot: its DC sweep fell back to a
+# transient operating point at most points at ss_cold and scattered by 1 mV
+BUFFER_FROM, BUFFER_TO, BUFFER_STEP = 0.3, 4.2, 0.3
+BUFFER_START = 2e-6
+BUFFER_SLOT = 2e-6
+
+SPICEINIT = """set ngbehavior=hsa
+set num_threads=1
+set ng_nomodcheck
+set numdgt=10
+set wr_vecnames
+set wr_singlescale
+"""
+
+SUPPLIES = """Vdda vdda 0 {vdd}
+Vrh vrhs 0 4.2
+Rrh vrhs vrefh 2
+Vrl vrls 0 0.3
+Rrl vrls vrefl 2
+Ven ens 0 {vdd}
+Renb ens ren 1k
+Venb enbs 0 0
+Renbb enbs renb 1k
+Xb ren renb vdda 0 vbn vbp rinda_bias
+"""
+
+
+class ParamError(Exception):
+    pass
+
+
+def deck_head(title, env):
+    return [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+
+
+def dac_deck(env):
+    taps = " ".join(f"v(xd.xcore.t{k})" for k in range(1, 65))
+    subs = " ".join(f"v(xd.xcore.s{k})" for k in range(1, 16))
+    lines = deck_head("RINDA DAC block run: main taps, sub-string ratios and end offsets", env)
+    lines.append(SUPPLIES)
+    lines.append("* the DAC, bit lines at VDDA levels through 1 kohm")
+    lines.append("Xd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9")
+    lines.append("+ ren renb vrefh vrefl vbn vbp vdda 0 dac_out rinda_dac")
+    for b in range(10):
+        lines += [f"Vd{b} d{b}s 0 0", f"Rd{b} d{b}s d{b} 1k",
+                  f"Vdb{b} db{b}s 0 {{vdd}}", f"Rdb{b} db{b}s db{b} 1k"]
+    # every operating point here ends in gmin stepping, so the direct attempt is skipped
+    lines.append(".option klu noopiter")
+    lines.append(".control")
+    lines.append("let vv = @vdda[dc]")
+    for u, tap in zip(END_CODES, END_TAPS):
+        code = 16 * u + tap
+        lines.append(f"* U = {u}, L = {tap}")
+        for b in range(10):
+            on = (code >> b) & 1
+            lines.append(f"alter vd{b} dc = {'$&vv' if on else '0'}")
+            lines.append(f"alter vdb{b} dc = {'0' if on else '$&vv'}")
+        lines.append("op")
+        lines.append(f"wrdata op{u}.dat v(vrefl) {taps} v(xd.xcore.vl) {subs} v(xd.xcore.vh) v(dac_out)")
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pedestal_deck(env):
+    pwl_in = [f"0 {PEDESTAL_LEVELS[0]}"]
+    pwl_samp = ["0 0"]
+    for k, v in enumerate(PEDESTAL_LEVELS):
+        t = PEDESTAL_START + k * PEDESTAL_SLOT
+        if k:
+            pwl_in += [f"{t:.4e} {PEDESTAL_LEVELS[k - 1]}", f"{t + 0.5e-9:.4e} {v}"]
+        pwl_samp += [f"{t:.4e} 0", f"{t + 0.1e-9:.4e} {{vddd}}", f"{t + 75e-9:.4e} {{vddd}}",
+                     f"{t + 75.1e-9:.4e} 0"]
+    stop = PEDESTAL_START + len(PEDESTAL_LEVELS) * PEDESTAL_SLOT
+    lines = deck_head("RINDA sample-gate block run: pedestal against held voltage", env)
+    lines.append(f".include {env['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    lines += ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vdrv vdrv 0 {vddd}",
+              "Vrh vrhs 0 4.2", "Rrh vrhs vrefh 2"]
+    lines.append("* one level a slot through 2 kohm (the DAC's output resistance at the end codes)")
+    lines.append("Vin vins 0 pwl(" + " ".join(pwl_in) + ")")
+    lines.append("Rin vins din 2k")
+    lines.append("* samp through the sequencer's output cell and its own shifter, 75 ns a slot")
+    lines.append("Vsp sps 0 pwl(" + " ".join(pwl_samp) + ")")
+    lines += ["Rsp sps spa 100",
+              "Xbsp spa 0 0 vdrv vdrv sp sky130_fd_sc_hd__buf_2",
+              "Xlsp sp vddd vdda 0 samp1 samp1b rinda_ls",
+              "* the gate under test and three held ones",
+              "Vzero zero 0 0",
+              "Xlsh zero vddd vdda 0 samph samphb rinda_ls",
+              "Xs1 din samp1 vrefh vdda 0 hold1 rinda_sh",
+              "Xs2 din samph vrefh vdda 0 hold2 rinda_sh",
+              "Xs3 din samph vrefh vdda 0 hold3 rinda_sh",
+              "Xs4 din samph vrefh vdda 0 hold4 rinda_sh"]
+    # a fixed 0.2 ns step left the code-1023 pedestal 0.4 mV off; reltol 1e-4 lets the
+    # step control follow the gate edges and lands within 0.05 mV of a 0.05 ns run
+    lines.append(".option klu reltol=1e-4")
+    lines += [".control", "save din hold1", f"tran 2n {stop:.4e}",
+              "wrdata pedestal.dat v(din) v(hold1)", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def buffer_deck(env):
+    levels = buffer_levels()
+    pwl = [f"0 {levels[0]}"]
+    for k, v in enumerate(levels[1:], start=1):
+        t = BUFFER_START + k * BUFFER_SLOT
+        pwl += [f"{t:.4e} {levels[k - 1]}", f"{t + 10e-9:.4e} {v}"]
+    stop = BUFFER_START + len(levels) * BUFFER_SLOT
+    lines = deck_head("RINDA buffer block run: settled transfer into its column", env)
+    lines.append(f".include {env['ROOT']}/bench/panel.spice")
+    lines += ["Vdda vdda 0 {vdd}", "Vrh vrhs 0 4.2", "Rrh vrhs vrefh 2",
+              "* every enable rises at 10 ns, from an operating point with the slice off",
+              "Ven ens 0 pwl(0 0 10n 0 11n {vdd})", "Renb ens en 1k",
+              "Venb enbs 0 pwl(0 {vdd} 10n {vdd} 11n 0)", "Renbb enbs enb 1k",
+              "Xb en enb vdda 0 vbn vbp rinda_bias",
+              "* one input level a slot through 1 kohm",
+              "Vin vins 0 pwl(" + " ".join(pwl) + ")", "Rin vins inp 1k",
+              "* out_a closed, out_b open, at VDDA levels through 1 kohm"]
+    for name, level in [("sa", "{vdd}"), ("sab", "0"), ("sb", "0"), ("sbb", "{vdd}")]:
+        lines += [f"V{name} {name}s 0 {level}", f"R{name} {name}s {name} 1k"]
+    lines += ["Xbuf inp vo vo sa sab sb sbb en enb vbn vbp vdda 0 cola colb rinda_buf",
+              "Xpa cola fara panel", "Xpb colb farb panel",
+              ".option klu reltol=1e-4",
+              ".control", "save inp fara", f"tran 5n {stop:.4e}",
+              "wrdata buffer.dat v(inp) v(fara)",
+              "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(workdir, name, text):
+    deck = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    with open(deck, "w") as f:
+        f.write(text)
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir, stdout=f,
+                            stderr=subprocess.STDOUT).returncode
+    with open(log, errors="replace") as f:
+        out = f.read()
+    if rc != 0:
+        raise ParamError(f"{name}: ngspice exited with {rc} (see {log})")
+    # a gmin or source stepping that fails hands over to the next method, and only the
+    # last one's failure is an error
+    bad = [ln for ln in out.splitlines()
+           if re.search(r"\berror\b|singular matrix|timestep too small|could not|failed|"
+                        r"Transient op started", ln, re.I)
+           and not re.search(r"stepping failed", ln, re.I)]
+    if bad:
+        raise ParamError(f"{name}: {bad[0].strip()} (see {log})")
+    found = re.findall(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", out, re.M)
+    if not found:
+        raise ParamError(f"{name}: the run did not finish (no time line in {log})")
+    return float(found[-1])
+
+
+def read_table(path, names=None):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as f:
+            rows = [ln.split() for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise ParamError(f"cannot read {path}: {e}") from e
+    if len(rows) < 2:
+        raise ParamError(f"{path}: no data rows")
+    head = rows[0]
+    data = []
+    for n, r in enumerate(rows[1:], start=2):
+        if len(r) != len(head):
+            raise ParamError(f"{path}:{n}: {len(r)} fields, header has {len(head)}")
+        try:
+            vals = [float(x) for x in r]
+        except ValueError as e:
+            raise ParamError(f"{path}:{n}: not a number ({e})") from e
+        if not all(math.isfinite(x) for x in vals):
+            raise ParamError(f"{path}:{n}: a value is not finite")
+        data.append(vals)
+    cols = {h.lower(): [row[i] for row in data] for i, h in enumerate(head)}
+    for name in names or []:
+        if name not in cols:
+            raise ParamError(f"{path}: no column {name!r}")
+    return cols
+
+
+def dac_params(workdir):
+    taps = None
+    ratios = None
+    ends = {}
+    for u, tap in zip(END_CODES, END_TAPS):
+        names = (["v(vrefl)"] + [f"v(xd.xcore.t{k})" for k in range(1, 65)]
+                 + ["v(xd.xcore.vl)"] + [f"v(xd.xcore.s{k})" for k in range(1, 16)]
+                 + ["v(xd.xcore.vh)", "v(dac_out)"])
+        cols = read_table(os.path.join(workdir, f"op{u}.dat"), names)
+        if len(cols[names[0]]) != 1:
+            raise ParamError(f"op{u}.dat: {len(cols[names[0]])} rows, one operating point expected")
+        v = {n: cols[n][0] for n in names}
+        t = [v[n] for n in names[:65]]
+        vl, vh = v["v(xd.xcore.vl)"], v["v(xd.xcore.vh)"]
+        s = [vl] + [v[f"v(xd.xcore.s{k})"] for k in range(1, 16)] + [vh]
+        # the model takes dac_out as s_L, since the 4-bit selector carries no DC current
+        if abs(v["v(dac_out)"] - s[tap]) > 1e-4:
+            raise ParamError(f"U = {u}, L = {tap}: dac_out {v['v(dac_out)']:.6f} V is not s{tap} at {s[tap]:.6f} V")
+        # a tap out of order is a figure for the gray rows, not a failed run
+        if min(t + s) < VREFL - 0.1 or max(t + s) > VREFH + 0.1 or vh - vl < 0.01:
+            raise ParamError(f"U = {u}: a tap outside the references, or no segment across the sub-string")
+        if abs(t[0] - VREFL) > 0.05 or abs(t[64] - VREFH) > 0.05:
+            raise ParamError(f"U = {u}: string ends {t[0]:.4f} and {t[64]:.4f} V are off the references")
+        if taps is None:
+            # U = 0 injects the selectors' current next to VREFL, where the string's
+            # Thevenin resistance is a few ohm, so these taps are the string's own
+            taps = t
+            ratios = [(x - vl) / (vh - vl) for x in s]
+        ends[u] = (vl - taps[u], vh - taps[u + 1])
+        if max(abs(e) for e in ends[u]) > 0.01:
+            raise ParamError(f"U = {u}: an end offset of {max(abs(e) for e in ends[u])*1e3:.2f} mV")
+    return taps, ratios, ends
+
+
+def pedestal_params(workdir):
+    cols = read_table(os.path.join(workdir, "pedestal.dat"), ["time", "v(din)", "v(hold1)"])
+    time, din, hold = cols["time"], cols["v(din)"], cols["v(hold1)"]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise ParamError("pedestal.dat: time is not monotonic")
+    out = []
+    for k, level in enumerate(PEDESTAL_LEVELS):
+        at = PEDESTAL_START + (k + 1) * PEDESTAL_SLOT - 5e-9
+        if not time[0] <= at <= time[-1]:
+            raise ParamError(f"pedestal.dat does not reach {at:.3e} s")
+        vin, vhold = interp(at, time, din), interp(at, time, hold)
+        if abs(vin - level) > 0.005:
+            raise ParamError(f"pedestal level {k}: input at {vin:.4f} V, not {level} V")
+        if abs(vhold - vin) > 0.02:
+            raise ParamError(f"pedestal level {k}: held {vhold:.4f} V against {vin:.4f} V")
+        out.append((vin, vhold - vin))
+    return out
+
+
+def buffer_levels():
+    steps = int(round((BUFFER_TO - BUFFER_FROM) / BUFFER_STEP)) + 1
+    return [round(BUFFER_FROM + k * BUFFER_STEP, 6) for k in range(steps)]
+
+
+def buffer_params(workdir):
+    cols = read_table(os.path.join(workdir, "buffer.dat"), ["time", "v(inp)", "v(fara)"])
+    time, vin, vout = cols["time"], cols["v(inp)"], cols["v(fara)"]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise ParamError("buffer.dat: time is not monotonic")
+    out = []
+    for k, level in enumerate(buffer_levels()):
+        at = BUFFER_START + (k + 1) * BUFFER_SLOT - 10e-9
+        if not time[0] <= at <= time[-1]:
+            raise ParamError(f"buffer.dat does not reach {at:.3e} s")
+        vi, vo = interp(at, time, vin), interp(at, time, vout)
+        if abs(vi - level) > 0.001:
+            raise ParamError(f"buffer level {k}: input at {vi:.4f} V, not {level} V")
+        if abs(vo - vi) > 0.1:
+            raise ParamError(f"buffer level {k}: output {(vo - vi)*1e3:.1f} mV from its input (not following)")
+        out.append((vi, vo))
+    return out
+
+
+def interp(x, xs, ys):
+    for i in range(1, len(xs)):
+        if xs[i] >= x:
+            x0, x1 = xs[i - 1], xs[i]
+            if x1 == x0:
+                return ys[i]
+            return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - x0) / (x1 - x0)
+    return ys[-1]
+
+
+def write_params(path, env, taps, ratios, ends, pedestal, buffer):
+    lines = [f"# {env.get('SIGNOFF_CORNER', '?')} seed {env.get('SIGNOFF_SEED') or 'none'}"]
+    lines += [f"tap {k} {v:.10e}" for k, v in enumerate(taps)]
+    lines += [f"ratio {k} {r:.10e}" for k, r in enumerate(ratios)]
+    for u in END_CODES:
+        lines.append(f"end_low {u} {ends[u][0]:.10e}")
+        lines.append(f"end_high {u} {ends[u][1]:.10e}")
+    for k, (v, p) in enumerate(pedestal):
+        lines.append(f"pedestal_in {k} {v:.10e}")
+        lines.append(f"pedestal {k} {p:.10e}")
+    for k, (vi, vo) in enumerate(buffer or []):
+        lines.append(f"buffer_in {k} {vi:.10e}")
+        lines.append(f"buffer_out {k} {vo:.10e}")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0],
+                                 formatter_class=argparse.RawDescriptionHelpFormatter,
+                                 epilog=__doc__.split("\n\n", 1)[1])
+    ap.add_argument("--buffer", action="store_true", help="also run the buffer's settled transfer")
+    ap.add_argument("--out", help="parameter file (default SIGNOFF_DIR/params.txt)")
+    a = ap.parse_args(argv)
+
+    env = dict(os.environ)
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(k)]
+    if missing:
+        print(f"model_params: error: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["ROOT"] = os.getcwd()
+    workdir = env["SIGNOFF_DIR"]
+    out = a.out or os.path.join(workdir, "params.txt")
+
+    try:
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write(SPICEINIT)
+        seconds = {"dac": run_deck(workdir, "dac", dac_deck(env))}
+        taps, ratios, ends = dac_params(workdir)
+        seconds["pedestal"] = run_deck(workdir, "pedestal", pedestal_deck(env))
+        pedestal = pedestal_params(workdir)
+        buffer = None
+        if a.buffer:
+            seconds["buffer"] = run_deck(workdir, "buffer", buffer_deck(env))
+            buffer = buffer_params(workdir)
+        write_params(out, env, taps, ratios, ends, pedestal, buffer)
+    except (ParamError, OSError) as e:
+        print(f"model_params: error: {e}", file=sys.stderr)
+        return 1
+    parts = ", ".join(f"{k} {v:.1f}" for k, v in seconds.items())
+    print(f"model_params: ngspice {sum(seconds.values()):.1f} s ({parts}); wrote {out}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
