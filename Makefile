@@ -8,8 +8,9 @@
 #   make crossings    each block's shortest bench at the crossings, once outside CI
 #   make plots        the datasheet's curves and tables from the last sign-off run
 #   make flow         the sequencer through the ORFS flow alone (build/flow)
-# Needs: ngspice 45 with XSPICE d_cosim, Icarus Verilog, python3 with numpy and pytest,
-# the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`.
+# Needs: ngspice 45 with XSPICE d_cosim, Icarus Verilog, python3 with numpy, pytest and
+# matplotlib, Yosys and OpenROAD with ORFS under $FLOW_HOME, the SKY130 kit under
+# $PDK_ROOT, and the sign-off command `signoff`.
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/rinda.toml

@@ -74,7 +74,10 @@ Xlsp sp vddd vdda 0 samp1 samp1b rinda_ls
 .control
 set num_threads=1
 save dac_out hold1 samp1
-tran 0.2n 1600n
+* reltol 3e-5 with a 0.5 ns step, because at the default reltol and 0.2 ns the pedestal at
+* code 1023 moved by 0.98 mV (ff, -40 C) against a converged run
+option reltol=3e-5
+tran 0.5n 1600n
 
 * each slot, then the worst
 * residue is dac_out 1 ns before sh1's samp falls less its settled value, the pedestal is

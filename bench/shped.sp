@@ -37,7 +37,10 @@ Xs4 din samph vrefh vdda 0 hold4 rinda_sh
 .control
 set num_threads=1
 save din hold1
-tran 0.2n 2400n
+* reltol 3e-5 with a 0.5 ns step, because at the default reltol and 0.2 ns single codes
+* moved by up to 0.50 mV (code 768, ss, -40 C, VDDA 4.5 V) against a converged run
+option reltol=3e-5
+tran 0.5n 2400n
 
 * held voltage less the input node at each slot's end, and the worst
 let worst = 0

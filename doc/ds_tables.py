@@ -36,6 +36,8 @@ GROUPS = [
         (SLICE, "gray_monotonic", "gray_monotonic",
          "smallest step between adjacent codes, 30 mismatch samples"),
         (SLICE, "gray_dnl", "gray_dnl", "largest DNL of 1024 codes, 30 mismatch samples"),
+        (SLICE, "gray_segment_sigma", "gray_segment_sigma",
+         "main string's segment sigma, mean over 30 mismatch samples"),
         (SLICE, "uniformity", "uniformity",
          "code 512, far end minus ideal, mean +/- 3 sigma of 30 mismatch samples"),
         (SLICE, "uniformity_extremes", "uniformity_extremes",

@@ -278,3 +278,248 @@ Design failures
    although the limit is 15 us (seen at ss_cold after the sample gate's bypass change,
    whose real cause is the DAC notes' item 16). Fix: the record runs to 15 us after
    ``en``, just before line 2 moves column 1 to code 0.
+
+Time step of the pedestal benches
+---------------------------------
+
+``bench/shped.sp`` and ``bench/dacstep.sp`` read a step of a few tenths of a millivolt on
+a node at up to 4.2 V. With the kit's default tolerances (reltol 1e-3) and a 0.2 ns step,
+the transient's error control left single figures off by up to 0.50 mV in shped (code 768,
+ss_cold, VDDA 4.5 V) and 0.98 mV in dacstep (code 1023, ff_hot, -40 C), in either
+direction, against converged runs. Both decks now run with reltol 3e-5 and a 0.5 ns step.
+
+The setting was chosen from copies of each deck that differ only in reltol and the step of
+``tran``, run with ``signoff sim`` at one condition and compared with the tightest run,
+reltol 1e-6 and 0.02 ns. The deviation is the largest over every figure the deck prints
+(ten pedestals in shped, seven residues, pedestals and held errors in dacstep). Times are
+ngspice analysis times on one thread. They vary by about 20% with the load on the machine,
+which is why a larger step is not always faster below.
+
+.. list-table:: Convergence at ff_hot (shped at VDDA 4.5 V, dacstep at -40 C)
+   :header-rows: 1
+
+   * - reltol
+     - step
+     - shped pedestal_mv
+     - deviation
+     - time
+     - dacstep pedestal_mv
+     - deviation
+     - time
+   * - 1e-3
+     - 0.2 ns (old)
+     - 0.765
+     - 0.431
+     - 25 s
+     - 0.990
+     - 1.000
+     - 121 s
+   * - 1e-3
+     - 0.1 ns
+     - 0.674
+     - 0.041
+     - 35 s
+     - 0.925
+     - 0.188
+     - 203 s
+   * - 1e-3
+     - 0.05 ns
+     - 0.682
+     - 0.019
+     - 63 s
+     - 0.925
+     - 0.036
+     - 401 s
+   * - 1e-4
+     - 1 ns
+     - 0.664
+     - 0.044
+     - 11 s
+     - 0.896
+     - 0.034
+     - 79 s
+   * - 1e-4
+     - 0.5 ns
+     - 0.664
+     - 0.047
+     - 14 s
+     - 0.886
+     - 0.057
+     - 99 s
+   * - 1e-4
+     - 0.2 ns
+     - 0.671
+     - 0.078
+     - 22 s
+     - 0.903
+     - 0.048
+     - 188 s
+   * - 3e-5
+     - 1 ns
+     - 0.676
+     - 0.009
+     - 19 s
+     - 0.903
+     - 0.019
+     - 161 s
+   * - 3e-5
+     - 0.5 ns (new)
+     - 0.667
+     - 0.016
+     - 21 s
+     - 0.909
+     - 0.016
+     - 111 s
+   * - 1e-5
+     - 2 ns
+     - aborted
+     -
+     -
+     - not run
+     -
+     -
+   * - 1e-5
+     - 1 ns
+     - 0.680
+     - 0.005
+     - 21 s
+     - 0.916
+     - 0.007
+     - 173 s
+   * - 1e-5
+     - 0.5 ns
+     - 0.678
+     - 0.006
+     - 23 s
+     - 0.915
+     - 0.007
+     - 161 s
+   * - 1e-5
+     - 0.2 ns
+     - 0.678
+     - 0.006
+     - 30 s
+     - 0.915
+     - 0.007
+     - 252 s
+   * - 1e-5
+     - 0.05 ns
+     - 0.681
+     - 0.006
+     - 65 s
+     - 0.919
+     - 0.004
+     - 499 s
+   * - 1e-6
+     - 0.02 ns
+     - 0.681
+     - reference
+     - 158 s
+     - 0.922
+     - reference
+     - 890 s
+
+The settings were checked once more at a second condition against reltol 1e-5 and
+0.05 ns, shped at ss_cold, VDDA 4.5 V (where its row is closest to the limit) and dacstep at
+ss_cold, 105 C (where its residue is largest).
+
+.. list-table:: Second condition, ss_cold
+   :header-rows: 1
+
+   * - reltol, step
+     - shped pedestal_mv (4.5 V)
+     - deviation
+     - dacstep pedestal_mv / residue_mv (105 C)
+     - deviation
+   * - 1e-3, 0.2 ns (old)
+     - 1.247
+     - 0.495
+     - 0.745 / 0.099
+     - 0.142
+   * - 1e-4, 1 ns
+     - 1.279
+     - 0.055
+     - 0.814 / 0.116
+     - 0.025
+   * - 3e-5, 1 ns
+     - 1.310
+     - 0.020
+     - not run
+     -
+   * - 3e-5, 0.5 ns (new)
+     - 1.304
+     - 0.018
+     - 0.797 / 0.114
+     - 0.012
+   * - 1e-5, 0.5 ns
+     - 1.316
+     - 0.006
+     - 0.791 / 0.114
+     - 0.007
+   * - 1e-5, 0.05 ns
+     - 1.321
+     - reference
+     - 0.793 / 0.114
+     - reference
+
+At reltol 1e-4 the deviation does not fall as the step shrinks (0.034 to 0.078 mV), and
+shped at 1 ns misses 0.05 mV at ss_cold, so that tolerance is not converged even where one
+step happens to land inside. reltol 3e-5 at 0.5 ns stays within 0.02 mV at all four
+conditions and costs about what the old setting did. At reltol 1e-5 a 2 ns step stopped
+shped at 800 ns with a time step too small, so the step is kept at 0.5 ns for margin.
+
+Figures at the rows' conditions, with the old and new settings (schematic, since neither
+bench holds a rinda_buf):
+
+.. list-table:: Pedestal rows, old / new setting (mV)
+   :header-rows: 1
+
+   * - corner
+     - shped pedestal_mv, 4.5 V
+     - 5.5 V
+     - dacstep pedestal_mv, -40 C
+     - 105 C
+     - dacstep residue_mv, -40 C
+     - 105 C
+   * - tt
+     - 1.029 / 0.978
+     - 1.173 / 1.013
+     - 0.623 / 0.620
+     - 0.638 / 0.454
+     - 0.014 / 0.007
+     - 0.027 / 0.026
+   * - ss_cold
+     - 1.247 / 1.304
+     - 1.182 / 0.920
+     - 0.862 / 0.827
+     - 0.745 / 0.797
+     - 0.041 / 0.040
+     - 0.099 / 0.114
+   * - ff_hot
+     - 0.765 / 0.667
+     - 0.898 / 0.848
+     - 0.990 / 0.909
+     - 0.497 / 0.526
+     - 0.042 / 0.002
+     - 0.051 / 0.006
+
+Every row is met with the new setting. The worst is shped at ss_cold, 4.5 V (1.304 mV at
+code 0, 0.20 mV under the limit), which rose by 0.06 mV. The largest single moves were code
+1023 in dacstep at ff_hot, -40 C (-0.990 to -0.014 mV) and code 768 in shped, by 0.43 mV at
+ff_hot and 0.50 mV at ss_cold (both at 4.5 V). The dacstep residue at ff_hot fell from
+0.04-0.05 to under 0.01 mV, so most of the old figure there was error of the solver. The
+crossing of dacstep listed under Open points in DAC, sample gate, level shifter and bias
+(ff, 105 C, VDDA 4.5 V) reads 1.121 mV at code 768 with the new setting and 1.431 mV with
+the old one.
+
+One run of shped takes 19 to 22 s and one run of dacstep 126 to 156 s of ngspice time with
+the new setting, against 18 to 20 s and 122 to 138 s with the old one, with a full sign-off
+sharing the machine. The crossing above took 173 s (new) and 154 s (old) under the same
+load, so dacstep sits close to the 3-minute budget of a run.
+
+Commands: ``signoff sim CONFIG shped --corner C`` and ``signoff sim CONFIG dacstep
+--corner C`` (the rows' sweeps) for the new figures, and the decks before this change with
+``--at vdd=4.5,5.5`` or ``--at temp=-40,105`` for the old ones. The crossing is
+``signoff sim CONFIG dacstep --corner ff_hot --at temp=105 --at vdd=4.5``. The tables under
+Pedestal from a resistive source and Hold droop in DAC, sample gate, level shifter and bias
+still hold figures from the old setting.

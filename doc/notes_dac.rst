@@ -237,14 +237,18 @@ The residue stays under 0.5 mV and the gate actions are unchanged against the ne
 attempt was not needed.
 
 The rail bypass and the W 1.7 fine pMOS dummy, added later for the hold droop, moved these
-figures. The current ones are in the table under Hold droop (worst 0.99 mV, ff_hot, -40 C).
+figures. The ones in the table under Hold droop (worst 0.99 mV, ff_hot, -40 C) came from the
+bench before its time step was converged; the converged worst is 0.909 mV (ff_hot, -40 C,
+Time step of the pedestal benches in the bench notes).
 
 Pedestal from a resistive source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim CONFIG shped --corner C --at vdd=4.5,5.5`` (bench/shped.sp) feeds one gate
 through 2 kohm, with the three other gates held on its input, at codes 0 256 512 768 1023
-and at 1.2 to 1.6 V, at VDDA 4.5 and 5.5 V. Pedestal in mV with the current rinda_sh:
+and at 1.2 to 1.6 V, at VDDA 4.5 and 5.5 V. Pedestal in mV with the current rinda_sh,
+from the bench before its time step was converged (single codes off by up to 0.5 mV; the
+converged figures are under Time step of the pedestal benches in the bench notes):
 
 ==============  ======  ======  ======  ======  =====  =========
 corner, VDDA    c0      c256    c512    c768    c1023  1.2-1.6 V
@@ -258,8 +262,8 @@ ff_hot, 5.5 V   -0.454  -0.688  -0.664  0.149   0.898  -0.709
 ==============  ======  ======  ======  ======  =====  =========
 
 The last column is the largest magnitude over 1.2-1.6 V, and no step appears where the two
-devices hand over. The row sh_pedestal_inputs is met, with 1.25 mV at worst (ss_cold, 4.5 V,
-code 0).
+devices hand over. The row sh_pedestal_inputs was met, with 1.25 mV at worst (ss_cold, 4.5 V,
+code 0); with the converged bench it reads 1.304 mV there.
 
 With the fine pMOS dummy at W 1.6 and the bypass gated by gmp, code 1023 read up to
 1.66 mV (tt, 5.5 V) and the row was missed. The cause is the fine gate's own charge split,
@@ -555,7 +559,5 @@ Open points
 - hold_droop is met at ff_hot, 105 C by 0.025 mV only, where the hold node's leakage pulls
   code 1023 down.
 - The bias change lowered psrr_db at ff_hot from 60.4 to 58.2 dB through the buffer.
-- The dacstep pedestal at ff, 105 C, VDDA 4.5 V reads -1.43 mV at code 768 against 1.5 mV
-  (Crossings of the ranges).
-- The gray bench has not been run, and chain only with 4 samples at tt.
-- The slice misses drive at ss, 105 C (16.7 mV, column 8 at code 1023).
+- The dacstep pedestal at ff, 105 C, VDDA 4.5 V read -1.43 mV at code 768 against 1.5 mV
+  (Crossings of the ranges); with the converged bench it reads 1.121 mV.

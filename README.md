@@ -10,8 +10,12 @@ turn through its two output switches. Supplies: VDDA 4.5 to 5.5 V, VDDD 1.62 to 
 
 The whole slice is on transistors, and the buffer with its two output switches is the
 drawn core: a klayout.db script draws it, and every bench simulates its extracted netlist.
-The other blocks are schematics with estimated wire loads. The real-number model, the
-gray-level rows, the logic bench and flow, and the datasheet are not built yet.
+The other blocks are schematics with estimated wire loads. A real-number SystemVerilog
+model of the slice (`rtl/rinda_model.sv`) takes its parameters from block runs at each
+corner and mismatch sample; it judges the gray levels over all 1024 codes and is held to
+the transistors at eight codes. The sequencer has a self-checking bench around the model,
+a reset test and an OpenROAD flow on sky130_fd_sc_hd. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -129,10 +133,14 @@ other bench at one corner. `make test` is what CI runs (`.ci/run`): the measurem
 tests, the sequencer's bench, and `signoff run` on both configurations. `make gds` builds
 the buffer's GDS, `make layout-png` redraws doc/rinda_buf_layout.png from it, and `make
 crossings` runs each block's shortest bench at the crossings of the specified ranges.
+`make flow` runs the sequencer's ORFS flow alone (build/flow), and `make plots` redraws
+the datasheet's curves and tables from the last sign-off run (build/signoff/rinda and
+build/signoff/rinda_buf).
 
 The project needs these tools on the machine: ngspice 45 (with XSPICE d_cosim), Icarus
-Verilog 13, python3 with numpy and pytest, KLayout with its Python module (klayout.db),
-Magic and Netgen (for signoff's DRC, LVS and extraction), the SKY130 kit under
+Verilog 13, python3 with numpy, pytest and matplotlib, KLayout with its Python module
+(klayout.db), Magic and Netgen (for signoff's DRC, LVS and extraction), Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under
 `$PDK_ROOT`, and the sign-off command `signoff`, which judges the design against the locked specification
 (`signoff/rinda.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is
 signed off. Until every row is met it ends SIGNOFF OPEN, with every open item listed in
@@ -141,13 +149,19 @@ signed off. Until every row is met it ends SIGNOFF OPEN, with every open item li
 ## Files
 
 - `analog/` the blocks, one a file, and the slice netlist
-- `rtl/rinda_seq.sv` the sequencer; `tb/` its Icarus bench and the d_cosim wrapper
+- `rtl/rinda_seq.sv` the sequencer, `rtl/rinda_model.sv` the slice's real-number model;
+  `tb/` the sequencer's Icarus benches (alone, and around the model), the d_cosim wrapper,
+  and the model's drivers for the gray and agreement benches
+- `flow/` the sequencer's ORFS configuration, SDC and flow script
 - `layout/` the drawn buffer's klayout.db script and its picture's generator
 - `bench/` ngspice decks (slice, chain, psrr, psrr_ends, ripple, hold, wake_ramp, loop,
   loop_buf, startup, ramp_asleep, sleep, power, dacdc, dacstep, servo, shped, bias,
-  lsdelay), their includes, and the crossings configuration
-- `measure/` Python that measures settling and rejection, with its tests in
-  `measure/tests/`
+  lsdelay, agree_chain), their includes, the command benches (gray.py, agree.py, seq.sh;
+  model_params.py writes the model's parameters from block runs), and the crossings
+  configuration
+- `measure/` Python that measures settling, rejection, linearity and agreement, and
+  reports the runs' ngspice time, with its tests in `measure/tests/`
 - `signoff/` the two configurations (`rinda.toml`, `rinda_buf.toml`), the locked limits' copies and `pending`
 - `tests/cases/` inputs written for this project (the slice bench's lines); `tests/faults/` the planted faults
-- `doc/` design review, design notes, the layout page and picture, the crossings
+- `doc/` the datasheet with its curves and their generators (`plots.py`, `ds_tables.py`),
+  design review, design notes, the layout page and picture, the crossings
