@@ -523,3 +523,7 @@ Commands: ``signoff sim CONFIG shped --corner C`` and ``signoff sim CONFIG dacst
 ``signoff sim CONFIG dacstep --corner ff_hot --at temp=105 --at vdd=4.5``. The tables under
 Pedestal from a resistive source and Hold droop in DAC, sample gate, level shifter and bias
 still hold figures from the old setting.
+
+The hold bench keeps the default tolerance. Its droop is a slow leakage figure, and a run
+at reltol 3e-5 at ff_hot, 105 C (``signoff sim`` of a copy of bench/hold.sp with that
+option) read 0.475 mV against 0.473 mV at the default, for 489 s of ngspice time.
