@@ -11,7 +11,7 @@ rm -f "$vvp_file" "$log"
 # the seed of the inputs held random through each reset
 seed=11
 
-if ! iverilog -g2012 -Wall -s tb_rinda_slice -P tb_rinda_slice.SEED=$seed -o "$vvp_file" \
+if ! iverilog -g2012 -Wall -I "$root/tb" -s tb_rinda_slice -P tb_rinda_slice.SEED=$seed -o "$vvp_file" \
     "$root/tb/tb_rinda_slice.sv" "$root/rtl/rinda_model.sv" "$root/rtl/rinda_seq.sv"; then
   echo "compile failed" >&2
   exit 1

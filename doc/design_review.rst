@@ -222,3 +222,59 @@ Review of the first slice on transistors
      - Every block, bench, RTL and measurement file restyled: a line or two before the code,
        labels, the reason beside each size; the facts moved to doc/.
      - Read again at the end of this work.
+
+Review of the model, its benches and the datasheet
+--------------------------------------------------
+
+Found while the model's parameter runs and the datasheet's curves were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - The pedestal benches ran a fixed 0.2 ns step at the kit's default tolerance. Against
+       converged runs single figures were off by up to 0.50 mV (shped, code 768, ss_cold,
+       4.5 V) and 0.98 mV (dacstep, code 1023, ff_hot, -40 C), in both directions.
+     - figures of three project rows
+     - reltol 3e-5 with a 0.5 ns step in both decks, within 0.02 mV of a reltol 1e-6,
+       0.02 ns run at four conditions (bench notes, Time step of the pedestal benches).
+     - ``shped`` and ``dacstep`` at every corner: sh_pedestal_inputs 1.304 mV (ss_cold,
+       4.5 V), sample_pedestal 0.909 mV (ff_hot, -40 C), dac_residue 0.114 mV (ss_cold,
+       105 C), all met. The hold bench at reltol 3e-5 moved by 0.002 mV and was kept.
+   * - M2
+     - The buffer's DC sweep for the model fell back to a transient operating point at 25
+       of 40 points at ss_cold, and its offsets scattered by +/-1 mV.
+     - model parameters
+     - A transient staircase of 14 input levels, 2 us each (model notes, item 4).
+     - ``agree`` at every corner.
+   * - M3
+     - The agreement chain at the default tolerance moved its held values by up to 1.3 mV
+       against reltol 1e-4 (ff_hot), enough to decide model_agreement.
+     - figure of a locked row
+     - reltol 1e-4 in bench/agree_chain.sp. The pedestal sweep of M1 leaves up to 0.08 mV
+       at that tolerance, small against the 3 mV row.
+     - ``agree``: 1.29 / 0.84 / 1.73 mV at tt / ss_cold / ff_hot in the release run.
+   * - M4
+     - The rejection curve of the psrr bench has a sharp null at 80 to 90 kHz, and the
+       100 kHz row lies on its flank. At 1 kHz the .ac reads 32.9 dB at ff_hot with the hold
+       node tied through 1 Gohm, and 27 to 30 dB at 4 to 5 MHz.
+     - margin, no row
+     - Not changed. The row is specified at 100 kHz and the ripple transient, with the
+       hold node truly floating, confirms 58.2 dB there. In use the held node is sampled
+       again every line, so ripple far below the line rate does not build up on it; no
+       bench was run to show that.
+     - Datasheet, Curves; ``ripple`` at ff_hot.
+   * - M5
+     - The slice bench at tt did not finish within its 30 minutes in the release run
+       while four other ngspice runs of this work loaded the machine (ss_cold took
+       1794 s).
+     - CI time-out risk
+     - None in the circuit; CI runs alone on the machine. The slice's CPU stays on the
+       pending list (slice_cpu).
+     - The closing CI run's slice times, printed by ``.ci/run``.

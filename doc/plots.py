@@ -9,6 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from measure import linearity as gray  # noqa: E402
 from measure import slice_post  # noqa: E402
 from measure.psrr_post import F_ROW, rejection_db  # noqa: E402
 from measure.settling import MeasureError, ideal_v, read_wrdata, vector  # noqa: E402
@@ -92,42 +93,13 @@ def step_error(data, ev, before=0.1e-6, after=2.6e-6):
 
 
 def read_transfer(path):
-    """Volts of codes 0..1023 from a gray run's transfer.txt (lines 'code volts')."""
-    try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}") from e
-    volts = []
-    for n, raw in enumerate(text.splitlines(), start=1):
-        fields = raw.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasureError(f"{path}:{n}: {len(fields)} fields, expected 'code volts'")
-        try:
-            code, v = int(fields[0]), float(fields[1])
-        except ValueError as e:
-            raise MeasureError(f"{path}:{n}: {e}") from e
-        if code != len(volts):
-            raise MeasureError(f"{path}:{n}: code {code} where {len(volts)} was due")
-        if not np.isfinite(v):
-            raise MeasureError(f"{path}:{n}: {v} is not finite")
-        volts.append(v)
-    if len(volts) != CODES:
-        raise MeasureError(f"{path}: {len(volts)} codes, expected {CODES}")
-    return np.array(volts)
+    """Volts of codes 0..1023 from a gray run's transfer.txt (measure/linearity.py)."""
+    return gray.read_transfer(path)
 
 
 def linearity(volts):
-    """INL (1024) and DNL (1023) in LSB against the endpoint line, LSB = (V1023 - V0) / 1023."""
-    volts = np.asarray(volts, float)
-    lsb = (volts[-1] - volts[0]) / (len(volts) - 1)
-    if not lsb > 0:
-        raise MeasureError(f"the transfer does not rise from code 0 to code {len(volts) - 1}")
-    inl = (volts - volts[0]) / lsb - np.arange(len(volts))
-    dnl = np.diff(volts) / lsb - 1.0
-    return inl, dnl
+    """INL (1024) and DNL (1023) in LSB against the endpoint line, as the gray rows take them."""
+    return gray.inl(volts), gray.steps(volts) - 1.0
 
 
 def gray_files(run, corner="tt"):

@@ -22,20 +22,7 @@ module tb_rinda_seq;
     else begin failed++; $display("FAIL at %0t: %s", $realtime, what); end
   endtask
 
-  // ---- transition log of the 13 scheduled outputs: ids 0..3 samp, 4..7 out_a,
-  // 8..11 out_b, 12 dac (value = the new code)
-  real    log_t[$];
-  int     log_id[$];
-  int     log_v[$];
-  task automatic note(input int id, input int v);
-    log_t.push_back($realtime); log_id.push_back(id); log_v.push_back(v);
-  endtask
-  for (genvar k = 0; k < 4; k++) begin : g_watch
-    always @(samp[k])  note(k,     samp[k]);
-    always @(out_a[k]) note(4 + k, out_a[k]);
-    always @(out_b[k]) note(8 + k, out_b[k]);
-  end
-  always @(dac) note(12, dac);
+  `include "line_schedule.svh"
 
   // ---- invariants checked all the time
   int overlap = 0, code_under_gate = 0, xs = 0;
@@ -43,65 +30,6 @@ module tb_rinda_seq;
   always @(posedge clk or negedge clk) samp_before <= samp; // value just before each edge
   always @(out_a or out_b) if (|(out_a & out_b)) overlap++;
   always @(dac) if (rst_n && |samp_before && $realtime > 0) code_under_gate++;
-
-  // expected transitions of one line whose load edge is t0
-  real e_t[$]; int e_id[$]; int e_v[$];
-  task automatic expect_tr(input real t, input int id, input int v);
-    e_t.push_back(t); e_id.push_back(id); e_v.push_back(v);
-  endtask
-
-  function automatic int col(input logic [79:0] c, input int n); // column n = 1..8
-    return c[10*(n-1) +: 10];
-  endfunction
-
-  // Compare the log in [t0, t1) with the expected list (both taken in time order, and by
-  // id within one time).
-  int cw_got[$];
-  task compare_window(input real t0, input real t1, input string what);
-    int n_ok, j, found;
-    n_ok = 1;
-    cw_got.delete();
-    for (int i = 0; i < log_t.size(); i++)
-      if (log_t[i] >= t0 - 0.001 && log_t[i] < t1 - 0.001) cw_got.push_back(i);
-    if (cw_got.size() != e_t.size()) begin
-      n_ok = 0;
-      $display("  %s: %0d transitions, expected %0d", what, cw_got.size(), e_t.size());
-    end
-    for (int i = 0; i < cw_got.size(); i++) begin
-      j = cw_got[i];
-      found = 0;
-      for (int m = 0; m < e_t.size(); m++)
-        if (e_id[m] == log_id[j] && e_v[m] == log_v[j] && (e_t[m] - log_t[j]) < 0.001 && (log_t[j] - e_t[m]) < 0.001)
-          found = 1;
-      if (found == 0) begin
-        n_ok = 0;
-        $display("  %s: unexpected id %0d -> %0d at %.1f ns (%.2f T after edge 0)", what, log_id[j], log_v[j], log_t[j], (log_t[j] - t0) / T);
-      end
-    end
-    check(n_ok == 1, what);
-    e_t.delete(); e_id.delete(); e_v.delete();
-  endtask
-
-  // The architecture's table for a line with load edge t0 (edge 0); b_closed: out_b was
-  // closed before (a previous whole line), so out_b_k opens at 2(k-1) T.
-  task automatic expect_line(input real t0, input logic [79:0] c, input bit b_closed, input logic [9:0] dac_before);
-    logic [9:0] last; real ta, tb, t; int n;
-    last = dac_before;
-    for (int k = 1; k <= 4; k++) begin
-      ta = t0 + (0.5 + 2*(k-1)) * T; tb = t0 + (51.5 + 2*(k-1)) * T;
-      expect_tr(ta, k-1, 1);       expect_tr(t0 + 2*k*T, k-1, 0);            // samp_k for a_k
-      expect_tr(tb, k-1, 1);       expect_tr(t0 + (51 + 2*k)*T, k-1, 0);     // samp_k for b_k
-      expect_tr(ta, 4+k-1, 1);     expect_tr(t0 + (49 + 2*k)*T, 4+k-1, 0);   // out_a_k, 50.5 T
-      if (b_closed) expect_tr(t0 + 2*(k-1)*T, 8+k-1, 0);                    // out_b_k opens
-      expect_tr(tb, 8+k-1, 1);                                              // out_b_k closes
-    end
-    for (int s = 0; s < 8; s++) begin  // dac: a_1..a_4 then b_1..b_4
-      n = s < 4 ? 2*s + 1 : 2*(s-4) + 2;
-      t = t0 + (s < 4 ? 0.5 + 2*s : 51.5 + 2*(s-4)) * T;
-      if (col(c, n) != last) expect_tr(t, 12, col(c, n));
-      last = col(c, n);
-    end
-  endtask
 
   task automatic outputs_known(input string what);
     // reduction XOR is x when any bit is x or z
@@ -201,7 +129,7 @@ module tb_rinda_seq;
         @(negedge clk); load = 1'b0;
       end else repeat (LINE) @(negedge clk);
       compare_window(t0, t0 + LINE*T, $sformatf("line %0d: every samp/out_a/out_b/dac edge at its time", l + 1));
-      check(dac == col(c, 8), $sformatf("line %0d: dac holds column 8", l + 1));
+      check(dac == code_of(c, 8), $sformatf("line %0d: dac holds column 8", l + 1));
     end
 
     // ---- between lines: out_b stays closed, the rest open, for 300 clocks
@@ -263,8 +191,8 @@ module tb_rinda_seq;
         for (int s = 0; s < 8; s++) begin
           int n;
           n = s < 4 ? 2*s + 1 : 2*(s-4) + 2;
-          if (col(cw.line_code(l), n) != last_d) exp_d.push_back(col(cw.line_code(l), n));
-          last_d = col(cw.line_code(l), n);
+          if (code_of(cw.line_code(l), n) != last_d) exp_d.push_back(code_of(cw.line_code(l), n));
+          last_d = code_of(cw.line_code(l), n);
         end
       ok_d = cw_dacs.size() == exp_d.size();
       for (int i = 0; i < exp_d.size() && i < cw_dacs.size(); i++) if (cw_dacs[i] != exp_d[i]) ok_d = 0;
