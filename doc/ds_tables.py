@@ -169,7 +169,12 @@ def parse_where(where):
     if not words or words[0] not in CORNERS:
         return None, {}
     conditions = {}
-    for word in words[1:]:
+    rest = words[1:]
+    if len(rest) == 2 and rest[0] == "sample":
+        if not rest[1].isdigit():
+            raise TableError(f"cannot read the sample in {where!r}")
+        return words[0], {"sample": rest[1]}
+    for word in rest:
         name, sep, value = word.partition("=")
         if not sep or not name or not value:
             raise TableError(f"cannot read the condition {word!r} in {where!r}")
@@ -249,6 +254,11 @@ def corner_cell(spec, entries):
     """The figure at one corner: the worst against the limit, or the range when both ends bind."""
     low, high = spec.get("min"), spec.get("max")
     counted = not spec.get("unit")
+    if spec.get("statistic") == "mean":
+        # signoff writes the mean itself, one entry for the corner
+        if len(entries) != 1:
+            raise TableError(f"row {spec['name']}: {len(entries)} entries for one mean")
+        return f"{fmt(entries[0][2])} (mean of {spec['samples']} samples)"
     if low is not None and high is not None and len(entries) > 1:
         lo = min(entries, key=lambda e: e[2])
         hi = max(entries, key=lambda e: e[2])

@@ -169,8 +169,9 @@ fault caught.
 
 The row of this configuration is the loop's phase margin (bench/loop_buf.sp, the slice's
 loop bench with the bias block included), the worst of out_a closed into a panel column
-and both switches open. Extracted figures are from the sign-off run, schematic figures
-from ``signoff sim signoff/rinda_buf.toml loop --schematic --corner tt,ss_cold,ff_hot``.
+and both switches open. Extracted figures are from the closing CI run of commit 0944023
+(``signoff run signoff/rinda_buf.toml``), schematic figures from ``signoff sim
+signoff/rinda_buf.toml loop --schematic --corner tt,ss_cold,ff_hot``.
 
 .. list-table::
    :header-rows: 1
@@ -179,13 +180,13 @@ from ``signoff sim signoff/rinda_buf.toml loop --schematic --corner tt,ss_cold,f
      - extracted (deg)
      - schematic (deg)
    * - tt
-     - 58.3
+     - 58.6
      - 65.9
    * - ss_cold
-     - 63.9
+     - 63.5
      - 73.6
    * - ff_hot
-     - 55.0
+     - 55.3
      - 62.6
 
 The limit is 45 degrees. At the crossings the extracted buffer gives 57.9 degrees at ss

@@ -49,15 +49,17 @@ a reset test and an OpenROAD flow on sky130_fd_sc_hd. The datasheet is
 
 ## Results
 
-Every figure below comes from the closing CI run, `bash .ci/run` on a clean clone with an
-empty HOME (2026-12-23), on commit 82277e0, whose `signoff run signoff/rinda.toml` ran each bench at tt, ss_cold
-and ff_hot and wrote `build/signoff/rinda/spec/table.md`, unless the row says otherwise.
-"Extracted" means the bench simulated the drawn buffer's extracted netlist with every
-other block as a schematic (signoff's own table calls such rows "schematic", since the
-other blocks are); no figure here comes from the model. The verdict
-of the models configuration is **SIGNOFF OPEN**: every open item is in `signoff/pending`.
-The drawn buffer's configuration (`signoff/rinda_buf.toml`, kind analog) ends **SIGNOFF
-PASS**.
+Every figure below comes from the closing CI run, `bash .ci/run` on a clean clone of
+commit 0944023 with an empty HOME (2026-12-23), whose `signoff run signoff/rinda.toml`
+ran each bench at tt, ss_cold and ff_hot and wrote `build/signoff/rinda/spec/table.md`,
+unless the row says otherwise. "Extracted" means the bench simulated the drawn buffer's
+extracted netlist with every other block as a schematic (signoff's own table calls such
+rows "schematic", since the other blocks are). "Model" means the real-number model with
+its parameters from block runs at the same corner and sample. Both configurations end
+**SIGNOFF PASS**: the models configuration with 35 of 35 spec items and 3 of 3 planted
+faults, and the drawn buffer's (`signoff/rinda_buf.toml`, kind analog) with DRC, LVS,
+extraction, its row and its fault. The datasheet's tables (doc/datasheet.rst) are
+generated from the same run.
 
 Locked rows of the specification:
 
@@ -67,29 +69,36 @@ Locked rows of the specification:
 | drive | slice.drive_err_mv | <= 10 mV | 5.33 mV (ff_hot); tt 3.69, ss_cold 3.28 | extracted | met |
 | settle (stretch) | slice.settle_us | <= 1.8 us | 1.11 us (ss_cold) | extracted | met |
 | wake | slice.wake_us | <= 15 us | 10.42 us (ff_hot) | extracted | met |
+| gray_inl | gray.inl_lsb, 30 samples a corner | <= 1 LSB | 0.697 LSB (ff_hot, sample 12); tt 0.628, ss_cold 0.662 | model | met |
+| gray_monotonic | gray.min_step_lsb, 30 samples a corner | >= 0 LSB | 0.827 LSB (ss_cold, sample 20) | model | met |
+| gray_dnl (stretch) | gray.dnl_lsb, 30 samples a corner | <= 0.25 LSB | 0.173 LSB (ss_cold, sample 20) | model | met |
 | uniformity | chain.mid_dev_mv, 30 samples | within +/- 24 mV | -13.67 / +13.24 mV (tt) | extracted | met |
 | rejection | psrr.psrr_db | >= 34 dB | 58.2 dB (ff_hot); tt 59.4, ss_cold 59.3 | extracted | met |
 | sleep | sleep.i_sleep_ua | <= 3 uA, ff_hot | 0.21 uA | extracted | met |
 | power | power.p_static_mw | <= 6 mW, tt | 4.73 mW | extracted | met |
 | stability | loop.pm_deg | >= 45 deg | 55.3 deg (ff_hot); tt 58.6, ss_cold 63.5 | extracted | met |
-| startup | startup.t_start_us | <= 2 us | 1.38 us (ff_hot) | schematic bias | met |
+| startup | startup.t_start_us | <= 2 us | 1.38 us (ff_hot) | extracted | met |
+| model_agreement | agree.err_mv | <= 3 mV | 1.73 mV (ff_hot); tt 1.29, ss_cold 0.84 | model against extracted chain | met |
+| logic_bench | seq.failures | 0 | 0 of 136 checks | RTL and model | met |
+| logic_reset | seq.x_outputs | 0 | 0 | RTL | met |
+| logic_setup | flow.setup_slack_ns, slow and fast, 5% derate | >= 0 ns | 6.23 ns | routed sequencer | met |
+| logic_hold | flow.hold_slack_ns, slow and fast, 5% derate | >= 0 ns | 0.15 ns | routed sequencer | met |
+| logic_routed | flow.violations | 0 | 0 | routed sequencer | met |
 | core_area (stretch) | rinda_buf.area_um2 | reported | 18,097 um2 (98.3 x 184.0 um) | layout | reported |
-| gray_inl, gray_monotonic, gray_dnl | gray.* | | not built | model | open |
-| model_agreement | agree.err_mv | | not built | model | open |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | seq.*, flow.* | | not built | | open |
 
 The project's own rows (`signoff/rinda.toml`):
 
 | Row | Figure (bench) | Limit | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
+| gray_segment_sigma (stretch) | gray.seg_sigma_pct, mean of 30 samples | reported | 0.252% (tt) | DAC block runs | reported |
 | rejection_ends | psrr_ends.psrr_db, codes 0 and 1023, VDDA 4.5 and 5.5 V | >= 34 dB | 41.9 dB (ff_hot, 1023, 4.5 V) | extracted | met |
 | rejection_ripple | ripple.ripple_psrr_db, 100 kHz transient | >= 34 dB, ff_hot | 58.2 dB | extracted | met |
-| uniformity_extremes | chain.mid_dev_mv, 30 samples each | within +/- 24 mV, ss_cold and ff_hot | -14.01 / +14.00 mV (ss_cold) | extracted | met |
+| uniformity_extremes | chain.mid_dev_mv, 30 samples each | within +/- 24 mV, ss_cold and ff_hot | -14.01 (ss_cold) / +14.00 mV (ff_hot) | extracted | met |
 | hold_droop | hold.droop_mv, -40 and 105 C | <= 0.5 mV | 0.473 mV (ff_hot, 105 C) | extracted | met |
-| wake_ramp_end | wake_ramp.wake_us | <= 15 us | 10.31 us (tt); ss_cold 10.30 | extracted | met |
-| dac_residue | dacstep.residue_mv, -40 and 105 C | <= 0.5 mV | 0.099 mV (ss_cold, 105 C) | schematic | met |
-| sample_pedestal | dacstep.pedestal_mv, -40 and 105 C | <= 1.5 mV | 0.99 mV (ff_hot, -40 C) | schematic | met |
-| sh_pedestal_inputs | shped.pedestal_mv, VDDA 4.5 and 5.5 V | <= 1.5 mV | 1.25 mV (ss_cold, 4.5 V) | schematic | met |
+| wake_ramp_end | wake_ramp.wake_us | <= 15 us | 10.31 us (tt and ff_hot) | extracted | met |
+| dac_residue | dacstep.residue_mv, -40 and 105 C | <= 0.5 mV | 0.114 mV (ss_cold, 105 C) | schematic | met |
+| sample_pedestal | dacstep.pedestal_mv, -40 and 105 C | <= 1.5 mV | 0.909 mV (ff_hot, -40 C) | schematic | met |
+| sh_pedestal_inputs | shped.pedestal_mv, VDDA 4.5 and 5.5 V | <= 1.5 mV | 1.30 mV (ss_cold, 4.5 V) | schematic | met |
 | dac_dc | dacdc.dc_own_err_mv | <= 1 mV | 0.77 mV (ff_hot) | schematic | met |
 | dac_servo_stability | servo.pm_deg | >= 45 deg | 61.8 deg (ss_cold) | schematic | met |
 | dac_servo_start | servo.t_servo_us | <= 2 us | 1.25 us (ff_hot) | schematic | met |
@@ -97,33 +106,41 @@ The project's own rows (`signoff/rinda.toml`):
 | bias_vbn, bias_vbp | bias.ibn_ua, bias.ibp_ua | 3.75 to 6.25 uA | 4.82 to 5.34 uA | schematic | met |
 | ramp_forward, ramp_backfeed | startup.* | <= 300 mV, <= 1 uA | 0.0002 mV, 0.54 uA (ss_cold) | extracted | met |
 | asleep_forward, asleep_backfeed | ramp_asleep.* | <= 300 mV, <= 1 uA | 292.6 mV (ff_hot, about 1.3 nA through the junction), 0.0001 uA | extracted | met |
-| stability (drawn buffer alone) | loop_buf: loop.pm_deg, `signoff/rinda_buf.toml` | >= 45 deg | 55.0 deg (ff_hot) | extracted | met |
+| stability (drawn buffer alone) | loop_buf: loop.pm_deg, `signoff/rinda_buf.toml` | >= 45 deg | 55.3 deg (ff_hot) | extracted | met |
 
-Both planted faults are caught: the level shifter's loads drawn too strong
-(`tests/faults/ls_loads_too_strong.patch`) fails ls_delay, and a unit of the nMOS input
-pair wired to the other folding node (`tests/faults/pair_unit_wrong_side.patch`) fails
-LVS. The drawn buffer has no DRC error in the kit's KLayout deck or in Magic's rules and
-matches its schematic (doc/layout.rst).
+All four planted faults are caught: two sub-string taps of the DAC transposed
+(`tests/faults/dac_substring_taps_swapped.patch`) fail gray_monotonic through the model's
+parameters; an output switch that opens a clock late and overlaps its partner
+(`tests/faults/out_a_opens_late.patch`) fails logic_bench; the level shifter's loads drawn
+too strong (`tests/faults/ls_loads_too_strong.patch`) fail ls_delay; and a unit of the
+nMOS input pair wired to the other folding node (`tests/faults/pair_unit_wrong_side.patch`)
+fails LVS. The drawn buffer has no DRC error in the kit's KLayout deck or in Magic's rules
+and matches its schematic (doc/layout.rst).
+
+`signoff run --release` was tried once on commit f1f06c2, before the pedestal benches
+were converged, while four other ngspice runs shared the machine: the drawn buffer's
+configuration ended SIGNOFF PASS, and the models configuration SIGNOFF FAIL, because the
+slice bench at tt passed its 30-minute time-out (32 of 35 spec items passed, the three
+failures being that bench's rows; faults 3 of 3). The time-outs are doubled since.
 
 Outside CI, at the slow-hot crossing (ss, 105 C, VDDA 4.5 V, high passives;
 `signoff sim signoff/rinda.toml slice --corner ss_cold --at temp=105`, extracted buffer,
-final netlists): drive 6.90 mV, settle 1.23 us, function 3.91 mV, wake 10.57 us. Every
-block's shortest bench at the other crossings is in doc/crossings.rst.
+an earlier commit with the same circuit): drive 6.90 mV, settle 1.23 us, function 3.91 mV,
+wake 10.57 us. Every block's shortest bench at the other crossings is in doc/crossings.rst.
 
-CPU: the slice bench with the extracted buffer took 1230 to 1293 s of ngspice time a
-corner on one thread in the closing CI run (923 to 1109 s in single runs on a less loaded
-machine), over the 15-minute budget (listed in `signoff/pending`). The closing CI run's
-ngspice time was 172.8 CPU-minutes over 162 runs of the models configuration and 0.3
-CPU-minutes over 3 runs of the drawn buffer's, 23 minutes of wall time in all on 8 cores,
-as `.ci/run` prints from the runs' logs. The chain bench's 90 samples take 48 of those
-CPU-minutes.
+CPU: the closing CI run's ngspice time was 280.6 CPU-minutes over 534 runs of the models
+configuration and 0.3 CPU-minutes over 3 runs of the drawn buffer's, and the whole run
+took 45 minutes of wall time on 8 cores, over the 240 CPU-minute budget and the 30-minute
+aim (both listed in `signoff/pending`). The slice bench took 1610 to 1671 s a corner on one
+thread (82.5 CPU-minutes), the chain bench's 90 samples 68.1, and the gray bench's 90
+samples 19.1, as `.ci/run` prints from the runs' logs.
 
 ## Use
 
 Two commands, from the project's root:
 
 ```
-make slice     # the main job: the whole slice at the typical corner (about 16 minutes)
+make slice     # the main job: the whole slice at the typical corner (16 to 18 minutes alone)
 make test      # the tests: measurement tests, the sequencer's bench, and signoff run
 ```
 
