@@ -212,6 +212,10 @@ def test_parse_where():
     assert tables.parse_where("ff_hot code=1023 vdd=4.5") == ("ff_hot", {"code": "1023", "vdd": "4.5"})
     assert tables.parse_where("ss_cold, 3sigma of 30 samples") == ("ss_cold", {})
     assert tables.parse_where("the bounding box of rinda_buf") == (None, {})
+    assert tables.parse_where("tt sample 12") == ("tt", {"sample": "12"})
+    assert tables.parse_where("ss_cold, mean of 30 samples") == ("ss_cold", {})
+    with pytest.raises(tables.TableError):
+        tables.parse_where("tt sample x")
     with pytest.raises(tables.TableError):
         tables.parse_where("tt temp")
 
