@@ -3,7 +3,8 @@ RINDA design notes
 
 Each design failure met while building the slice, with its cause and fix, and what was
 run. The sections that follow cover the sequencer and level shifter, the buffer, the DAC
-with the sample gate and bias, the corner benches, the drawn buffer and the crossings.
+with the sample gate and bias, the corner benches, the real-number model, the sequencer's
+bench and flow, the drawn buffer and the crossings.
 Figures in the numbered items below come from the schematic before the buffer was drawn;
 later sections say for each figure whether the buffer was extracted.
 
