@@ -169,7 +169,7 @@ fault caught.
 
 The row of this configuration is the loop's phase margin (bench/loop_buf.sp, the slice's
 loop bench with the bias block included), the worst of out_a closed into a panel column
-and both switches open. Extracted figures are from the closing CI run of commit 0944023
+and both switches open. Extracted figures are from the closing CI run of commit 974e1a7
 (``signoff run signoff/rinda_buf.toml``), schematic figures from ``signoff sim
 signoff/rinda_buf.toml loop --schematic --corner tt,ss_cold,ff_hot``.
 

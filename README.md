@@ -50,7 +50,7 @@ a reset test and an OpenROAD flow on sky130_fd_sc_hd. The datasheet is
 ## Results
 
 Every figure below comes from the closing CI run, `bash .ci/run` on a clean clone of
-commit 0944023 with an empty HOME (2026-12-23), whose `signoff run signoff/rinda.toml`
+commit 974e1a7 with an empty HOME (2026-12-23), whose `signoff run signoff/rinda.toml`
 ran each bench at tt, ss_cold and ff_hot and wrote `build/signoff/rinda/spec/table.md`,
 unless the row says otherwise. "Extracted" means the bench simulated the drawn buffer's
 extracted netlist with every other block as a schematic (signoff's own table calls such
@@ -128,12 +128,13 @@ Outside CI, at the slow-hot crossing (ss, 105 C, VDDA 4.5 V, high passives;
 an earlier commit with the same circuit): drive 6.90 mV, settle 1.23 us, function 3.91 mV,
 wake 10.57 us. Every block's shortest bench at the other crossings is in doc/crossings.rst.
 
-CPU: the closing CI run's ngspice time was 280.6 CPU-minutes over 534 runs of the models
-configuration and 0.3 CPU-minutes over 3 runs of the drawn buffer's, and the whole run
-took 45 minutes of wall time on 8 cores, over the 240 CPU-minute budget and the 30-minute
-aim (both listed in `signoff/pending`). The slice bench took 1610 to 1671 s a corner on one
-thread (82.5 CPU-minutes), the chain bench's 90 samples 68.1, and the gray bench's 90
-samples 19.1, as `.ci/run` prints from the runs' logs.
+CPU: the closing CI run's ngspice time was 236.9 CPU-minutes over 534 runs of the models
+configuration and 0.3 CPU-minutes over 3 runs of the drawn buffer's, within the 240
+CPU-minute budget, and the whole run took 38 minutes of wall time on 8 cores, over the
+30-minute aim (listed in `signoff/pending`). The slice bench took 1336 to 1444 s a corner
+on one thread (68.9 CPU-minutes), the chain bench's 90 samples 57.2, the gray bench's 90
+samples 15.7 and the planted faults 15.3, as `.ci/run` prints from the runs' logs. A CI run
+of the commit before it (0944023, same figures) took 280.6 CPU-minutes and 45 minutes.
 
 ## Use
 
