@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Agreement of the real-number model with the transistors at one corner (bench agree).
-
-Run by signoff as a command bench from the project's root. The transistor chain (one DAC,
-sample gate, buffer and column, bench/agree_chain.sp) samples eight codes in turn; the
-model, with parameters from block runs at the same corner (bench/model_params.py, buffer
-included), takes the same codes through tb/agree_codes.sv. Prints the settled far end of
-each code from both, their differences, and err_mv, the largest of them.
-"""
+"""Agreement of the real-number model with the transistor chain at one corner (bench agree)."""
 import argparse
 import os
 import re

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Gray-level linearity of the slice's model at one corner and sample (command bench gray).
-
-Block runs under this sample's mismatch (bench/model_params.py) give the model's
-parameters, the model in Icarus gives the held node of all 1024 codes (transfer.txt in
-SIGNOFF_DIR) and measure/linearity.py prints inl_lsb, min_step_lsb, dnl_lsb and
-seg_sigma_pct. Any step that fails makes the bench fail.
-"""
+"""Gray-level linearity of the slice's model at one corner and sample (bench gray)."""
 import os
 import subprocess
 import sys
