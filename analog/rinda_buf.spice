@@ -25,15 +25,27 @@ XPSn3 fpn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=2
 * follower-source clamps
 * Near the top code at low VDDA the pMOS followers cut off and fp* would sit on VDDA
 * through the source units, coupling VDDA into the hold node. Above about 2.7 V in, each
-* clamp takes the source current to VSS and holds fp* at vcl + Vsg instead.
+* clamp takes the source current to VSS and holds fp* at its clamp line plus Vsg instead.
 * pfet W=10 L=1, same L as the follower, in the follower's own well
-XCLp vss vcl fpp fpp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCLn vss vcl fpn fpn sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* vcl: two narrow nMOS diodes on one source unit, 2.7 to 2.9 V
-* W=1 L=2: high overdrive keeps fp* under VDDA - 0.25 V at ss, -40 C, 4.5 V
-XPCL vcl vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNCL2 vcl vcl ncl vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNCL1 ncl ncl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLp vss vclp fpp fpp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCLn vss vcln fpn fpn sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vclp and vcln: two nMOS diodes on their own source each, 2.7 to 2.9 V
+* W/L 1/2: high overdrive keeps fp* under VDDA - 0.25 V at ss, -40 C, 4.5 V
+* The two clamps have separate lines because the inn side's clamp, rising with vo after the
+* sample gate had opened, kicked a shared line, and the clamped fpp carried the kick to the
+* hold node. A stack turns a change of its current into about 0.7 V times that fraction, so
+* sources and diodes are large for matching (vclp - vcln reaches the nMOS pair near the top).
+XPCLp vclp vbpf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNCLp2 vclp vclp nclp vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCLp1 nclp nclp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPCLn vcln vbpf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNCLn2 vcln vcln ncln vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCLn1 ncln ncln vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stack sources' gate through about 0.25 Mohm, filtered by the sources' own 2 pF to VDDA
+* A slewing buffer moves vbp by about 2 mV for a microsecond, and through an unfiltered gate
+* that moved vclp by 10 mV across the sample gate's opening. A slower filter (0.5 Mohm and
+* another 1 pF) left the lines settling when the first line after a wake was sampled.
+XRf1 vbp vbpf vss sky130_fd_pr__res_high_po w=0.35 l=269
 
 * nMOS input pair, fed by the pMOS followers
 * W=20 L=1: near weak inversion at 5 uA a side
@@ -72,6 +84,12 @@ XNC2 b2 vcn fb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 * bottom mirror, input at b1, two units' width a side
 XNB1 fb1 b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNB2 fb2 b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* fold-node clamps, gate on VSS, off below about 0.8 V
+* In a full-scale fall fb1, fb2 and the pMOS pair's tail went to VDDA, and the tail's pull on
+* fnp through the pair's gate kept it 20 mV up as the sample gate opened.
+XAC1 vss vss fb1 fb1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAC2 vss vss fb2 fb2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * class-AB bias lines
 * vabn: replica of the output nMOS (0.8 of its W/L, set in simulation for about 20 uA
@@ -113,20 +131,50 @@ XQ1 vcn  enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XQ2 vabn enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ3 b2   enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ4 b1   enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ8 vcl  enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ8 vclp enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ9 vcln enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ5 vcp  en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ6 vabp en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ7 a2   en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output switches
 * nfet W=20, pfet W=40: 125 to 262 ohm over 0.3 to 4.2 V at ss, 105 C, 4.5 V
-XSNA vo sel_a  out_a vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSPA vo sel_ab out_a vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSNB vo sel_b  out_b vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSPB vo sel_bb out_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSNA vo gna out_a vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSPA vo gpa out_a vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSNB vo gnb out_b vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSPB vo gpb out_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * half-size column-side dummies: take back the column's half of the channel charge
-XDNA out_a sel_ab out_a vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDPA out_a sel_a  out_a vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDNB out_b sel_bb out_b vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDPB out_b sel_b  out_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDNA out_a gdna out_a vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDPA out_a gdpa out_a vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDNB out_b gdnb out_b vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDPB out_b gdpb out_b vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* switch drivers on VDDA
+* Both main gates of a switch are driven from sel_a (sel_b), because the shifter raises the
+* complement about 0.45 ns before the true output falls. The pMOS gate's one stage carries
+* twice the load of the nMOS gate's second stage, so both devices turn off within 0.13 ns.
+* gp*, 40 um pMOS gate in about 0.5 ns
+XPDAn gpa sel_a vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDAp gpa sel_a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPDBn gpb sel_b vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDBp gpb sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gn*, 20 um nMOS gate, behind a small inverter
+XXDAn xa sel_a vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XXDAp xa sel_a vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDAn gna xa vss vss     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDAp gna xa vdda vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XXDBn xb sel_b vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XXDBp xb sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDBn gnb xb vss vss     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDBp gnb xb vdda vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummy gates from sel_ab (sel_bb) through an L=6 inverter
+* The dummies turn on 1.2 to 3 ns after both main devices are off, at every corner run.
+XDDAn gdpa sel_ab vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDDAp gdpa sel_ab vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=6 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEDAn gdna gdpa vss vss     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEDAp gdna gdpa vdda vdda   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDDBn gdpb sel_bb vss vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDDBp gdpb sel_bb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=6 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEDBn gdnb gdpb vss vss     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEDBp gdnb gdpb vdda vdda   sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends

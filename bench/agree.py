@@ -11,14 +11,24 @@ sys.path.insert(0, ROOT)
 
 from measure.agreement import MeasureError, differences_mv, read_chain, read_model  # noqa: E402
 
-CODES = [0, 15, 16, 255, 512, 767, 1008, 1023]
+# Codes of the slots in turn. The eight codes off the model's calibration levels are each
+# reached once from below and once from above, among them the falls 1023 -> 87 and
+# 596 -> 0 and the rise 0 -> 957.
+SEQUENCE = [0, 957, 1023, 87, 849, 201, 706, 299, 596, 408,
+            1023, 957, 849, 706, 596, 0, 87, 201, 299, 408]
 
-# chain timing, seconds; the deck's tran line ends at the last window
+# points read before settling: (slot, time after closing)
+EARLY = [(1, 1.0e-6), (3, 1.0e-6)]
+
+# slot timing as the sequencer's slot a_1, seconds: the code changes as samp and out_a
+# close, samp opens 1.5 T later, out_a 50.5 T after closing, and the floating far end is
+# read 3.5 T after that
+T = 50e-9
 T_FIRST = 3e-6
-T_STEP = 2.5e-6
-T_LEAD = 0.5e-6
-T_SAMPLE = 75e-9
-T_READ = 2.45e-6
+T_SLOT = 55 * T
+T_SAMPLE = 1.5 * T
+T_CLOSED = 50.5 * T
+T_READ = 54 * T
 T_ON = 10e-9
 EDGE = 1e-9
 
@@ -30,8 +40,15 @@ class BenchError(Exception):
     pass
 
 
-def sample_time(k):
-    return T_FIRST + k * T_STEP
+def slot_time(k):
+    return T_FIRST + k * T_SLOT
+
+
+def points():
+    """(slot, code, time after closing) of every point, in time order."""
+    out = [(k, code, T_READ) for k, code in enumerate(SEQUENCE)]
+    out += [(k, SEQUENCE[k], after) for k, after in EARLY]
+    return sorted(out, key=lambda p: slot_time(p[0]) + p[2])
 
 
 def pwl(points):
@@ -41,7 +58,7 @@ def pwl(points):
         if v != out[-1][1]:
             out.append((t, out[-1][1]))
             out.append((t + EDGE, v))
-    return "PWL(" + " ".join(f"{t:.4e} {v}" for t, v in out) + ")"
+    return "PWL(" + " ".join(f"{t:.5e} {v}" for t, v in out) + ")"
 
 
 def control_lines(codes):
@@ -49,20 +66,18 @@ def control_lines(codes):
     lines = []
     sources = {}
     for bit in range(10):
-        points = [(0.0, 0)]
-        for k, code in enumerate(codes):
-            t = T_ON if k == 0 else sample_time(k) - T_LEAD
-            points.append((t, (code >> bit) & 1))
-        sources[f"dac{bit}"] = points
-    samp = [(0.0, 0)]
+        sources[f"dac{bit}"] = [(0.0, 0)] + [(slot_time(k), (c >> bit) & 1) for k, c in enumerate(codes)]
+    samp, outa = [(0.0, 0)], [(0.0, 0)]
     for k in range(len(codes)):
-        samp += [(sample_time(k), 1), (sample_time(k) + T_SAMPLE, 0)]
+        samp += [(slot_time(k), 1), (slot_time(k) + T_SAMPLE, 0)]
+        outa += [(slot_time(k), 1), (slot_time(k) + T_CLOSED, 0)]
     sources["samp1"] = samp
-    for name in ("ref_en", "buf_en", "bias_en", "outa1"):
+    sources["outa1"] = outa
+    for name in ("ref_en", "buf_en", "bias_en"):
         sources[name] = [(0.0, 0), (T_ON, 1)]
     sources["outb1"] = [(0.0, 0)]
-    for name, points in sources.items():
-        scaled = [(t, "{vddd}" if v else 0) for t, v in points]
+    for name, series in sources.items():
+        scaled = [(t, "{vddd}" if v else 0) for t, v in series]
         lines.append(f"Vc_{name} a_{name} 0 {pwl(scaled)}")
         lines.append(f"Xo_{name} a_{name} 0 0 vddd_seq vddd_seq {name} sky130_fd_sc_hd__buf_2")
     return "\n".join(lines) + "\n"
@@ -72,7 +87,8 @@ def write_chain_deck(run_dir, header, netlist, codes):
     with open(os.path.join(ROOT, "bench", "agree_chain.sp")) as f:
         template = f.read()
     title, body = template.split("\n", 1)
-    body = body.replace("$ROOT", ROOT)
+    stop = slot_time(len(codes))
+    body = body.replace("$ROOT", ROOT).replace("$STOP", f"{stop:.5e}")
     with open(os.path.join(run_dir, "agree_codes.spice"), "w") as f:
         f.write(control_lines(codes))
     deck = os.path.join(run_dir, "agree_chain.sp")
@@ -94,26 +110,33 @@ def run_ngspice(run_dir, deck):
     return log
 
 
-def run_model(run_dir):
-    """Block runs for the parameters, then the model at the eight codes."""
+def run_model(run_dir, where):
+    """Block runs for the parameters, then the model at every point."""
     params = os.path.join(run_dir, "params.txt")
+    listing = os.path.join(run_dir, "agree_points.txt")
     result = os.path.join(run_dir, "agree_model.txt")
     vvp = os.path.join(run_dir, "agree_codes.vvp")
     for stale in (params, result):
         if os.path.exists(stale):
             os.remove(stale)
+    with open(listing, "w") as f:
+        for k, (slot, code, after) in enumerate(where):
+            f.write(f"{k} {slot} {code} {after * 1e9:.3f}\n")
     steps = [
         ("model_params.py", [sys.executable, os.path.join(ROOT, "bench", "model_params.py"),
                              "--buffer", "--out", params]),
         ("iverilog", ["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "rtl", "rinda_model.sv"),
                       os.path.join(ROOT, "tb", "agree_codes.sv")]),
-        ("the model", ["vvp", "-n", vvp, f"+rinda_params={params}", f"+result={result}"]),
+        ("the model", ["vvp", "-n", vvp, f"+rinda_params={params}", f"+points={listing}",
+                       f"+result={result}", f"+first_ns={T_FIRST * 1e9:.3f}",
+                       f"+slot_ns={T_SLOT * 1e9:.3f}", f"+sample_ns={T_SAMPLE * 1e9:.3f}",
+                       f"+closed_ns={T_CLOSED * 1e9:.3f}", f"+on_ns={T_ON * 1e9:.3f}"]),
     ]
     for what, argv in steps:
         done = subprocess.run(argv, cwd=ROOT, stdout=sys.stderr)
         if done.returncode != 0:
             raise BenchError(f"{what} exited with {done.returncode}")
-    return read_model(result, CODES)
+    return read_model(result, [code for _, code, _ in where])
 
 
 def main(argv=None):
@@ -128,20 +151,32 @@ def main(argv=None):
     if not (run_dir and header and netlist):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
-    deck = write_chain_deck(run_dir, header, netlist, CODES)
+    where = points()
+    deck = write_chain_deck(run_dir, header, netlist, SEQUENCE)
     run_ngspice(run_dir, deck)
-    reads = [sample_time(k) + T_READ for k in range(len(CODES))]
-    chain = read_chain(os.path.join(run_dir, "agree_chain.dat"), reads)
-    for code, v in zip(CODES, chain):
-        print(f"chain_{code}_v = {v:.6f}")
+    chain = read_chain(os.path.join(run_dir, "agree_chain.dat"),
+                       [slot_time(slot) + after for slot, _, after in where])
     if args.chain_only:
+        for (slot, code, after), v in zip(where, chain):
+            print(f"slot {slot}, code {code}, {after * 1e6:.2f} us after closing: chain {v:.6f} V")
         return 0
 
-    model = run_model(run_dir)
+    # held node less the DAC output before each read while out_a is closed
+    held_at = [slot_time(slot) + min(after, T_CLOSED - T) for slot, _, after in where]
+    data = os.path.join(run_dir, "agree_chain.dat")
+    held = [h - d for h, d in zip(read_chain(data, held_at, column=2), read_chain(data, held_at, column=3))]
+
+    model = run_model(run_dir, where)
     diffs, worst = differences_mv(model, chain)
-    for code, v, d in zip(CODES, model, diffs):
-        print(f"model_{code}_v = {v:.6f}")
-        print(f"diff_{code}_mv = {d:.3f}")
+    settled = [abs(d) for (_, _, after), d in zip(where, diffs) if after == T_READ]
+    early = [abs(d) for (_, _, after), d in zip(where, diffs) if after != T_READ]
+    for (slot, code, after), c, m, d, h in zip(where, chain, model, diffs, held):
+        start = SEQUENCE[slot - 1] if slot else "power-up"
+        print(f"slot {slot}, code {code} from {start}, {after * 1e6:.2f} us after closing: "
+              f"chain {c:.6f} V (held node {h * 1e3:+.3f} mV from the DAC), model {m:.6f} V, "
+              f"difference {d:+.3f} mV")
+    print(f"err_settled_mv = {max(settled):.3f}")
+    print(f"err_early_mv = {max(early):.3f}")
     print(f"err_mv = {worst:.3f}")
     return 0
 

@@ -1,7 +1,8 @@
-RINDA agreement chain: one DAC, sample gate, buffer and column at eight codes in turn
-* agree.py writes agree_codes.spice (every control line through its own output cell) and
-* prepends the corner's header and netlist. Code k is sampled for 75 ns at 3 + 2.5k us, set
-* 0.5 us before so the DAC has settled, and its far end is read 2.45 us after the sample.
+RINDA agreement chain: one DAC, sample gate, buffer and column through a sequence of codes
+* agree.py writes agree_codes.spice (every control line through its own output cell), sets
+* the stop time and prepends the corner's header and netlist. Each slot is the sequencer's
+* a_1: the code changes as samp and out_a close, samp opens 1.5 T later and out_a 50.5 T
+* after closing, and the floating far end is read 3.5 T after that.
 .include agree_codes.spice
 .include $ROOT/bench/panel.spice
 
@@ -48,11 +49,12 @@ Xpb colb farb panel
 
 * the held values moved by up to 1.3 mV between the default reltol and 1e-4 (pedestals)
 .option reltol=1e-4
+.options klu
 
 .save v(fara) v(hold1) v(dac_out)
 .control
 set wr_singlescale
-tran 5n 23u
+tran 5n $STOP
 wrdata agree_chain.dat v(fara) v(hold1) v(dac_out)
 rusage all
 .endc

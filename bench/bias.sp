@@ -27,6 +27,7 @@ Vdn vdda dn 0
 XMp dp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vdp dp 0 0
 .save @m.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
+.options klu
 .control
 set num_threads=1
 tran 2n 3u

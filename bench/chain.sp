@@ -50,6 +50,7 @@ Xpa cola fara panel
 Xpb colb farb panel
 
 .save v(fara) v(hold1)
+.options klu
 .control
 tran 5n 6u
 

@@ -71,6 +71,7 @@ Vsp sps 0 pwl(0 0 200n 0 200.1n {1*vddd} 275n {1*vddd} 275.1n 0 400n 0 400.1n {1
 Rsp sps spa 100
 Xbsp spa 0 0 vdrv vdrv sp sky130_fd_sc_hd__buf_2
 Xlsp sp vddd vdda 0 samp1 samp1b rinda_ls
+.options klu
 .control
 set num_threads=1
 save dac_out hold1 samp1

@@ -96,6 +96,7 @@ Xc3 s3_s dac_o3 vdrv vddd vdda vrefh vbn vbp sel_a sel_ab sel_b sel_bb buf_en bu
 Xc4 s4_s dac_o4 vdrv vddd vdda vrefh vbn vbp sel_a sel_ab sel_b sel_bb buf_en buf_enb h4 hold_chain
 
 .save v(h1) v(h2) v(h3) v(h4) v(xc2.xsh.vf) v(vdda)
+.options klu
 .control
 tran 5n 18.13u 0 10n
 

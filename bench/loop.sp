@@ -30,8 +30,19 @@ Iz2 0 x2 dc 0 ac 0
 XPa2 oa2 fa2 panel
 XPb2 ob2 fb2 panel
 
+.options klu
 .control
 set num_threads=1
+
+* operating point
+* Newton and both stepping methods fail on the extracted buffer at ss_cold, so the point
+* comes from ngspice's transient fallback. It runs 100 us here instead of 10 us, because
+* 10 us left the open-switch buffer's vo 2.4 mV short of its settled value.
+optran 1 1 1 50n 100u 0
+save v(x1) v(vo1) v(vbn1) v(vbp1) v(x1.a2) v(x1.b2) v(x1.fpp) v(x1.fnp) v(x1.tn) v(x1.tp)
++ v(x2) v(vo2) v(vbn2) v(vbp2) v(x2.a2) v(x2.b2) v(x2.fpp) v(x2.fnp) v(x2.tn) v(x2.tp)
+op
+
 save v(x1) v(vo1) i(Vz1) v(x2) v(vo2) i(Vz2)
 * voltage injection
 ac dec 40 10 1g
@@ -107,6 +118,23 @@ echo "pm_open_deg = $&pmo"
 echo "ugf_mhz = $&ugcm"
 echo "ugf_open_mhz = $&ugom"
 echo "dc_gain_db = $&dcg"
+
+* operating point against a power-up
+* Every source steps up at zero with every node at 0 V, and the circuit runs 150 us. The
+* largest difference between the operating point and the end of that run is printed.
+save v(vo1) v(vbn1) v(vbp1) v(x1.a2) v(x1.b2) v(x1.fpp) v(x1.fnp) v(x1.tn) v(x1.tp)
++ v(vo2) v(vbn2) v(vbp2) v(x2.a2) v(x2.b2) v(x2.fpp) v(x2.fnp) v(x2.tn) v(x2.tp)
+tran 50n 150u uic
+let last = length(time) - 1
+let opdev = 0
+foreach node vo1 vbn1 vbp1 x1.a2 x1.b2 x1.fpp x1.fnp x1.tn x1.tp vo2 vbn2 vbp2 x2.a2 x2.b2 x2.fpp x2.fnp x2.tn x2.tp
+  let dev = abs(v($node)[last] - op1.v($node))
+  if dev > opdev
+    let opdev = dev
+  end
+end
+let opdevmv = 1e3*opdev
+echo "op_tran_dev_mv = $&opdevmv"
 rusage all
 .endc
 .end

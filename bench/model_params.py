@@ -9,7 +9,8 @@ in ngspice and writes the parameter file that the model reads through
 line, and prints nothing to stdout, so its caller's figures stay its own.
 
   python3 bench/model_params.py                 DAC and sample gate
-  python3 bench/model_params.py --buffer        also the buffer's settled transfer
+  python3 bench/model_params.py --buffer        also the buffer's settled transfer and the
+                                                column's dynamics
   python3 bench/model_params.py --out FILE      parameter file (default SIGNOFF_DIR/params.txt)
 """
 import argparse
@@ -22,13 +23,10 @@ import sys
 VREFL = 0.3
 VREFH = 4.2
 
-# codes U whose sub-string ends are measured: the ends and both sides of each boundary
-# between selector types, where the stacks' resistance steps
-END_CODES = [0, 15, 16, 32, 47, 48, 63]
-
-# sub-string tap L selected at each of those codes, so that every line of both 2-bit
-# groups of the 4-bit selector is driven once and dac_out can be checked against s_L
-END_TAPS = [0, 15, 5, 10, 3, 12, 6]
+# every code U is measured, with L cycling through all 16, so that each tap of the 6-bit
+# selector and each line of the 4-bit one is driven
+END_CODES = list(range(64))
+END_TAPS = [u % 16 for u in END_CODES]
 
 # held-voltage levels of the pedestal run, codes 0 256 512 768 1023
 PEDESTAL_LEVELS = [0.3, 1.275, 2.25, 3.225, 4.196]
@@ -40,6 +38,18 @@ PEDESTAL_SLOT = 160e-9
 BUFFER_FROM, BUFFER_TO, BUFFER_STEP = 0.3, 4.2, 0.3
 BUFFER_START = 2e-6
 BUFFER_SLOT = 2e-6
+
+# column dynamics: the buffer on a sample gate drives column a through out_a as the
+# sequencer does (closed 50.5 T with samp's 1.5 T at its start), one level a slot, so
+# that every (previous, new) pair of three levels follows once
+DYNAMICS_LEVELS = [0.3, 0.3, 2.25, 2.25, 4.196, 4.196, 0.3, 4.196, 2.25, 0.3]
+DYNAMICS_START = 2e-6
+DYNAMICS_SLOT = 55 * 50e-9
+DYNAMICS_SAMPLE = 75e-9
+DYNAMICS_CLOSED = 50.5 * 50e-9
+DYNAMICS_HELD = 2.5e-6          # held node and settled far end read this long after closing
+DYNAMICS_AFTER_OPEN = 3.5 * 50e-9   # floating far end read this long after out_a opens
+FIT_FAR, FIT_NEAR = 30e-3, 3e-3     # error levels between which the tail's tau is taken
 
 SPICEINIT = """set ngbehavior=hsa
 set num_threads=1
@@ -163,6 +173,140 @@ def buffer_deck(env):
     return "\n".join(lines) + "\n"
 
 
+def dynamics_deck(env):
+    levels = DYNAMICS_LEVELS
+    stop = DYNAMICS_START + len(levels) * DYNAMICS_SLOT
+    pwl_in = [f"0 {levels[0]}"]
+    pwl_samp = ["0 0"]
+    pwl_outa = ["0 0"]
+    for k, v in enumerate(levels):
+        t = DYNAMICS_START + k * DYNAMICS_SLOT
+        if k and v != levels[k - 1]:
+            pwl_in += [f"{t:.5e} {levels[k - 1]}", f"{t + 1e-9:.5e} {v}"]
+        pwl_samp += [f"{t:.5e} 0", f"{t + 0.1e-9:.5e} {{vddd}}",
+                     f"{t + DYNAMICS_SAMPLE:.5e} {{vddd}}", f"{t + DYNAMICS_SAMPLE + 0.1e-9:.5e} 0"]
+        pwl_outa += [f"{t:.5e} 0", f"{t + 0.1e-9:.5e} {{vddd}}",
+                     f"{t + DYNAMICS_CLOSED:.5e} {{vddd}}", f"{t + DYNAMICS_CLOSED + 0.1e-9:.5e} 0"]
+    lines = deck_head("RINDA column dynamics block run: sample gate, buffer and column through out_a", env)
+    lines.append(f".include {env['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    lines.append(f".include {env['ROOT']}/bench/panel.spice")
+    lines += ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vdrv vdrv 0 {vddd}",
+              "Vrh vrhs 0 4.2", "Rrh vrhs vrefh 2",
+              "* bias and buffer enables rise at 10 ns, from an operating point with the slice off",
+              "Ven ens 0 pwl(0 0 10n 0 11n {vdd})", "Renb ens en 1k",
+              "Venb enbs 0 pwl(0 {vdd} 10n {vdd} 11n 0)", "Renbb enbs enb 1k",
+              "Xb en enb vdda 0 vbn vbp rinda_bias",
+              "* one level a slot through 2 kohm, changing as samp closes",
+              "Vin vins 0 pwl(" + " ".join(pwl_in) + ")", "Rin vins din 2k",
+              "* samp and out_a through the sequencer's output cells and their own shifters",
+              "Vsp sps 0 pwl(" + " ".join(pwl_samp) + ")", "Rsp sps spa 100",
+              "Xbsp spa 0 0 vdrv vdrv sp sky130_fd_sc_hd__buf_2",
+              "Xlsp sp vddd vdda 0 samp1 samp1b rinda_ls",
+              "Voa oas 0 pwl(" + " ".join(pwl_outa) + ")", "Roa oas oaa 100",
+              "Xboa oaa 0 0 vdrv vdrv outa sky130_fd_sc_hd__buf_2",
+              "Xloa outa vddd vdda 0 outa_h outa_hb rinda_ls",
+              "Vzero zero 0 0",
+              "Xlob zero vddd vdda 0 outb_h outb_hb rinda_ls",
+              "Xlsh zero vddd vdda 0 samph samphb rinda_ls",
+              "* the gate under test, three held ones, the buffer and its two columns",
+              "Xs1 din samp1 vrefh vdda 0 hold1 rinda_sh",
+              "Xs2 din samph vrefh vdda 0 hold2 rinda_sh",
+              "Xs3 din samph vrefh vdda 0 hold3 rinda_sh",
+              "Xs4 din samph vrefh vdda 0 hold4 rinda_sh",
+              "Xbuf hold1 vo vo outa_h outa_hb outb_h outb_hb en enb vbn vbp vdda 0 cola colb rinda_buf",
+              "Xpa cola fara panel", "Xpb colb farb panel",
+              # the held node moves by tenths of a millivolt after the gate opens, which the
+              # default reltol does not resolve (as in the pedestal run)
+              ".option klu reltol=1e-4",
+              ".control", "save din hold1 fara outa", f"tran 2n {stop:.5e}",
+              "wrdata dynamics.dat v(din) v(hold1) v(fara) v(outa)",
+              "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def last_exit(time, err, t0, t1, level):
+    """Time after t0 at which |err| last exceeds level before t1 (interpolated), or None
+    when it never does; ParamError when |err| is above level at t1."""
+    if abs(interp(t1, time, err)) > level:
+        raise ParamError(f"error {interp(t1, time, err)*1e3:.2f} mV at {t1:.4e} s, above {level*1e3:.1f} mV")
+    last = None
+    for i in range(1, len(time)):
+        if time[i] <= t0 or time[i - 1] >= t1:
+            continue
+        if abs(err[i - 1]) > level >= abs(err[i]):
+            a, b = abs(err[i - 1]) - level, abs(err[i]) - level
+            last = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b) - t0
+    return last
+
+
+def slew_for(e0, tau, t_far, e_far):
+    """Slew rate with which a step of e0, slewing until its error is slew * tau and then
+    settling with tau, reaches e_far after t_far; e0 / tau (no slewing) when even that is
+    too slow."""
+    def reach(sr):
+        return (e0 - sr * tau) / sr + tau * math.log(sr * tau / e_far)
+    lo, hi = e_far / tau * 1.000001, e0 / tau
+    if reach(hi) >= t_far:
+        return hi
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        if reach(mid) > t_far:
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+def dynamics_params(workdir, pedestal):
+    cols = read_table(os.path.join(workdir, "dynamics.dat"), ["time", "v(din)", "v(hold1)", "v(fara)", "v(outa)"])
+    time, din, hold, far, outa = (cols[k] for k in ("time", "v(din)", "v(hold1)", "v(fara)", "v(outa)"))
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise ParamError("dynamics.dat: time is not monotonic")
+    ped_in = [v for v, _ in pedestal]
+    ped = [p for _, p in pedestal]
+    kicks, opens, fits = [], [], {}
+    for k in range(1, len(DYNAMICS_LEVELS)):
+        prev, level = DYNAMICS_LEVELS[k - 1], DYNAMICS_LEVELS[k]
+        tc = DYNAMICS_START + k * DYNAMICS_SLOT
+        t_open = tc + DYNAMICS_CLOSED
+        if not (time[0] <= tc and t_open + DYNAMICS_AFTER_OPEN <= time[-1]):
+            raise ParamError(f"dynamics.dat does not cover slot {k}")
+        high = 0.5 * max(outa)
+        if interp(tc + 1e-6, time, outa) < high or interp(t_open + 50e-9, time, outa) > high:
+            raise ParamError(f"dynamics slot {k}: out_a is not closed from {tc:.4e} s to {t_open:.4e} s")
+        vin = interp(tc + DYNAMICS_HELD, time, din)
+        if abs(vin - level) > 0.005:
+            raise ParamError(f"dynamics slot {k}: input at {vin:.4f} V, not {level} V")
+        held = interp(tc + DYNAMICS_HELD, time, hold)
+        kick = held - vin - interp(vin, ped_in, ped)
+        if abs(kick) > 0.05:
+            raise ParamError(f"dynamics slot {k}: held node {kick*1e3:.1f} mV off its sample")
+        kicks.append((prev, level, kick))
+        settled = interp(tc + DYNAMICS_HELD, time, far)
+        if abs(settled - interp(tc + DYNAMICS_HELD - 100e-9, time, far)) > 0.5e-3 or abs(settled - held) > 0.02:
+            raise ParamError(f"dynamics slot {k}: far end at {settled:.4f} V, not settled on the held {held:.4f} V")
+        before = interp(t_open - 1e-9, time, far)
+        opens.append((level, interp(t_open + DYNAMICS_AFTER_OPEN, time, far) - before))
+        if abs(level - prev) > 3.0:
+            final = settled
+            err = [f - final for f in far]
+            e0 = abs(interp(tc, time, far) - final)
+            t_far = last_exit(time, err, tc, tc + DYNAMICS_HELD, FIT_FAR)
+            t_near = last_exit(time, err, tc, tc + DYNAMICS_HELD, FIT_NEAR)
+            if t_far is None or t_near is None or t_near <= t_far:
+                raise ParamError(f"dynamics slot {k}: no settling tail between {FIT_FAR*1e3:.0f} and {FIT_NEAR*1e3:.0f} mV")
+            tau = (t_near - t_far) / math.log(FIT_FAR / FIT_NEAR)
+            fits["rise" if level > prev else "fall"] = (slew_for(e0, tau, t_far, FIT_FAR), tau)
+    if sorted(fits) != ["fall", "rise"]:
+        raise ParamError("dynamics: a full-scale rise and fall are both needed")
+    # the opening step at each level, averaged over the slots that end there
+    steps = []
+    for level in sorted(set(DYNAMICS_LEVELS)):
+        here = [step for lv, step in opens if lv == level]
+        steps.append((level, sum(here) / len(here)))
+    return {"kick": kicks, "open_step": steps, "fit": fits}
+
+
 def run_deck(workdir, name, text):
     deck = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
@@ -217,24 +361,41 @@ def read_table(path, names=None):
     return cols
 
 
+def dac_operating_point(workdir, u):
+    """Main taps t_0..t_64, sub-string taps s_0..s_16 (s_0 = VL, s_16 = VH) and dac_out of
+    the operating point at code U = u."""
+    names = (["v(vrefl)"] + [f"v(xd.xcore.t{k})" for k in range(1, 65)]
+             + ["v(xd.xcore.vl)"] + [f"v(xd.xcore.s{k})" for k in range(1, 16)]
+             + ["v(xd.xcore.vh)", "v(dac_out)"])
+    cols = read_table(os.path.join(workdir, f"op{u}.dat"), names)
+    if len(cols[names[0]]) != 1:
+        raise ParamError(f"op{u}.dat: {len(cols[names[0]])} rows, one operating point expected")
+    v = {n: cols[n][0] for n in names}
+    t = [v[n] for n in names[:65]]
+    s = [v["v(xd.xcore.vl)"]] + [v[f"v(xd.xcore.s{k})"] for k in range(1, 16)] + [v["v(xd.xcore.vh)"]]
+    return t, s, v["v(dac_out)"]
+
+
+def selector_errors(workdir):
+    """For every measured code: U, L, VL - t_U, VH - t_(U+1) against the taps of the same
+    operating point, and dac_out - s_L."""
+    out = []
+    for u, tap in zip(END_CODES, END_TAPS):
+        t, s, dac_out = dac_operating_point(workdir, u)
+        out.append((u, tap, s[0] - t[u], s[16] - t[u + 1], dac_out - s[tap]))
+    return out
+
+
 def dac_params(workdir):
     taps = None
     ratios = None
     ends = {}
     for u, tap in zip(END_CODES, END_TAPS):
-        names = (["v(vrefl)"] + [f"v(xd.xcore.t{k})" for k in range(1, 65)]
-                 + ["v(xd.xcore.vl)"] + [f"v(xd.xcore.s{k})" for k in range(1, 16)]
-                 + ["v(xd.xcore.vh)", "v(dac_out)"])
-        cols = read_table(os.path.join(workdir, f"op{u}.dat"), names)
-        if len(cols[names[0]]) != 1:
-            raise ParamError(f"op{u}.dat: {len(cols[names[0]])} rows, one operating point expected")
-        v = {n: cols[n][0] for n in names}
-        t = [v[n] for n in names[:65]]
-        vl, vh = v["v(xd.xcore.vl)"], v["v(xd.xcore.vh)"]
-        s = [vl] + [v[f"v(xd.xcore.s{k})"] for k in range(1, 16)] + [vh]
+        t, s, dac_out = dac_operating_point(workdir, u)
+        vl, vh = s[0], s[16]
         # the model takes dac_out as s_L, since the 4-bit selector carries no DC current
-        if abs(v["v(dac_out)"] - s[tap]) > 1e-4:
-            raise ParamError(f"U = {u}, L = {tap}: dac_out {v['v(dac_out)']:.6f} V is not s{tap} at {s[tap]:.6f} V")
+        if abs(dac_out - s[tap]) > 1e-4:
+            raise ParamError(f"U = {u}, L = {tap}: dac_out {dac_out:.6f} V is not s{tap} at {s[tap]:.6f} V")
         # a tap out of order is a figure for the gray rows, not a failed run
         if min(t + s) < VREFL - 0.1 or max(t + s) > VREFH + 0.1 or vh - vl < 0.01:
             raise ParamError(f"U = {u}: a tap outside the references, or no segment across the sub-string")
@@ -304,7 +465,7 @@ def interp(x, xs, ys):
     return ys[-1]
 
 
-def write_params(path, env, taps, ratios, ends, pedestal, buffer):
+def write_params(path, env, taps, ratios, ends, pedestal, buffer, dynamics=None):
     lines = [f"# {env.get('SIGNOFF_CORNER', '?')} seed {env.get('SIGNOFF_SEED') or 'none'}"]
     lines += [f"tap {k} {v:.10e}" for k, v in enumerate(taps)]
     lines += [f"ratio {k} {r:.10e}" for k, r in enumerate(ratios)]
@@ -317,6 +478,18 @@ def write_params(path, env, taps, ratios, ends, pedestal, buffer):
     for k, (vi, vo) in enumerate(buffer or []):
         lines.append(f"buffer_in {k} {vi:.10e}")
         lines.append(f"buffer_out {k} {vo:.10e}")
+    if dynamics:
+        for edge in ("rise", "fall"):
+            slew, tau = dynamics["fit"][edge]
+            lines.append(f"column_slew_{edge} {slew:.10e}")
+            lines.append(f"column_tau_{edge} {tau:.10e}")
+        for k, (prev, level, kick) in enumerate(dynamics["kick"]):
+            lines.append(f"kick_from {k} {prev:.10e}")
+            lines.append(f"kick_to {k} {level:.10e}")
+            lines.append(f"kick {k} {kick:.10e}")
+        for k, (level, step) in enumerate(dynamics["open_step"]):
+            lines.append(f"open_step_in {k} {level:.10e}")
+            lines.append(f"open_step {k} {step:.10e}")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -346,11 +519,13 @@ def main(argv=None):
         taps, ratios, ends = dac_params(workdir)
         seconds["pedestal"] = run_deck(workdir, "pedestal", pedestal_deck(env))
         pedestal = pedestal_params(workdir)
-        buffer = None
+        buffer = dynamics = None
         if a.buffer:
             seconds["buffer"] = run_deck(workdir, "buffer", buffer_deck(env))
             buffer = buffer_params(workdir)
-        write_params(out, env, taps, ratios, ends, pedestal, buffer)
+            seconds["dynamics"] = run_deck(workdir, "dynamics", dynamics_deck(env))
+            dynamics = dynamics_params(workdir, pedestal)
+        write_params(out, env, taps, ratios, ends, pedestal, buffer, dynamics)
     except (ParamError, OSError) as e:
         print(f"model_params: error: {e}", file=sys.stderr)
         return 1

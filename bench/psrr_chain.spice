@@ -43,12 +43,22 @@ Vtie vtie 0 {0.3 + code*3.9/1024}
 Xbuf hold1 vo vo outa1_h outa1_hb outb1_h outb1_hb buf_en_h buf_en_hb vbn vbp vdda 0 cola colb rinda_buf
 Xpa cola fara panel
 Xpb colb farb panel
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
+
+* operating point
+* Where Newton and both stepping methods fail (ss_cold, code 1023, VDDA 4.5 V), ngspice
+* falls back to a transient. The tie and C_H make a 0.5 ms time constant, so that
+* transient runs 5 ms instead of its default 10 us, which stopped the hold node 26 mV short.
+optran 1 1 1 1u 5m 0
 op
 let hdev = 1e3*(v(hold1) - v(vtie))
 echo "hold_op_dev_mv = $&hdev"
+let hold_op = v(hold1)
+let vo_op = v(vo)
+let far_op = v(fara)
 ac dec 20 1k 10meg
 alter rtie = 10g
 ac dec 20 1k 10meg
@@ -56,5 +66,24 @@ let out = mag(ac1.v(fara))
 let out10g = mag(v(fara))
 let vdda = mag(v(vdda))
 wrdata psrr.dat out out10g vdda
+
+* operating point against a transient from it
+* A point that is no equilibrium drifts: the hold node, the buffer output and the far end
+* run 2 ms from the point, and the largest move is printed.
+alter rtie = 1g
+save v(hold1) v(vo) v(fara)
+tran 1u 2m
+let dh = vecmax(abs(v(hold1) - op1.hold_op))
+let dv = vecmax(abs(v(vo) - op1.vo_op))
+let df = vecmax(abs(v(fara) - op1.far_op))
+let opdev = dh
+if dv > opdev
+  let opdev = dv
+end
+if df > opdev
+  let opdev = df
+end
+let opdevmv = 1e3*opdev
+echo "op_tran_dev_mv = $&opdevmv"
 rusage all
 .endc

@@ -28,6 +28,7 @@ Xpanels col1 col2 col3 col4 col5 col6 col7 col8 far1 far2 far3 far4 far5 far6 fa
 .save @m.xs.xdac.xcore.xmws2.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xs.xdac.xcore.xmcb.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 .save v(xs.hold1) v(xs.hold2) v(xs.hold3) v(xs.hold4)
 .save v(xs.dac_o1) v(xs.dac_o2) v(xs.dac_o3) v(xs.dac_o4)
+.options klu
 .control
 set num_threads=1
 tran 5n 12u 0 20n

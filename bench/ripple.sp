@@ -51,6 +51,7 @@ Xpa cola far panel
 Xpb colb farb panel
 
 .save v(vdda) v(far) v(hold1)
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,5 @@
 #!/bin/bash
-# logic bench: rinda_seq driving the ideal slice of rinda_model, with the Icarus reset test
+# logic bench: rinda_seq driving the slice of rinda_model, with the Icarus reset test
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/tb}
@@ -16,7 +16,23 @@ if ! iverilog -g2012 -Wall -I "$root/tb" -s tb_rinda_slice -P tb_rinda_slice.SEE
   echo "compile failed" >&2
   exit 1
 fi
-vvp -n "$vvp_file" > "$log" 2>&1
+# The ideal slice unless a parameter file of bench/model_params.py --buffer is given, by
+# RINDA_PARAMS or made here from the corner's block runs (--block-runs, a command bench
+# with the blocks in its cell list).
+params_file=${RINDA_PARAMS:-}
+if [[ ${1:-} == --block-runs ]]; then
+  params_file=$work/params.txt
+  rm -f "$params_file"
+  if ! (cd "$root" && python3 bench/model_params.py --buffer --out "$params_file"); then
+    echo "block runs failed" >&2
+    exit 1
+  fi
+fi
+params=()
+if [[ -n $params_file ]]; then
+  params=("+rinda_params=$params_file")
+fi
+vvp -n "$vvp_file" "${params[@]}" > "$log" 2>&1
 status=$?
 
 # figures only from a run that reached its summary

@@ -69,6 +69,7 @@ Izt 0 a1in dc 0 ac 0
 Vzb a2in pbot dc 0 ac 0
 Izb 0 a2in dc 0 ac 0
 
+.options klu
 .control
 set num_threads=1
 save v(a1in) v(ptop) i(Vzt) v(a2in) v(pbot) i(Vzb)

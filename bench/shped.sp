@@ -34,6 +34,7 @@ Xs2 din samph vrefh vdda 0 hold2 rinda_sh
 Xs3 din samph vrefh vdda 0 hold3 rinda_sh
 Xs4 din samph vrefh vdda 0 hold4 rinda_sh
 
+.options klu
 .control
 set num_threads=1
 save din hold1

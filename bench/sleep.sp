@@ -24,6 +24,7 @@ Xs dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 samp1 samp2 samp3 samp4
 Xpanels col1 col2 col3 col4 col5 col6 col7 col8 far1 far2 far3 far4 far5 far6 far7 far8 panels8
 
 .save i(vdda) i(vddd) i(vrh) i(vrl)
+.options klu
 .control
 tran 10n 3u
 

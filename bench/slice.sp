@@ -29,6 +29,7 @@ Xpanels col1 col2 col3 col4 col5 col6 col7 col8 far1 far2 far3 far4 far5 far6 fa
 
 .save v(en) v(outa1) v(outa2) v(outa3) v(outa4) v(outb1) v(outb2) v(outb3) v(outb4)
 .save v(far1) v(far2) v(far3) v(far4) v(far5) v(far6) v(far7) v(far8)
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -28,6 +28,7 @@ Xpanels col1 col2 col3 col4 col5 col6 col7 col8 far1 far2 far3 far4 far5 far6 fa
 .save v(xs.dac_o1) v(xs.dac_o2) v(xs.dac_o3) v(xs.dac_o4)
 .save v(vrefh)
 .save v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(col8)
+.options klu
 .control
 set num_threads=1
 tran 5n 22u 0 20n

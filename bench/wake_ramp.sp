@@ -70,6 +70,7 @@ Xp1 col1 far1 panel
 Xp2 col2 far2 panel
 
 .save v(far1) v(ready) v(outa1)
+.options klu
 .control
 tran 5n 25.5u 0 10n
 let t_en = 10.5005u

@@ -135,7 +135,8 @@ sequencer is co-simulated as in the slice bench, so the wake schedule is its own
 two-clock synchroniser, BIAS for 40 clocks, ARM for 40 clocks, then READY. Reset is
 released 109 clocks before the edge on which READY rises, so the line timer's load falls
 on that very edge and is ignored, and the first line starts 109.5 clocks (5.475 us) after
-READY. That is the worst phase of the RINDA architecture, Line schedule (Wake). The bench
+READY. That is the worst wake phase, since a load
+missed by one clock costs a whole line. The bench
 holds one DAC, four sample gates (three stay open as the DAC's load), one buffer and its
 two columns, the bias and the 16 shifters they use. Code 1023 reaches column 1 first, and
 ``wake_us`` runs from ``en`` rising to column 1's far end within 10 mV of 4.1962 V.
@@ -527,3 +528,130 @@ still hold figures from the old setting.
 The hold bench keeps the default tolerance. Its droop is a slow leakage figure, and a run
 at reltol 3e-5 at ff_hot, 105 C (``signoff sim`` of a copy of bench/hold.sp with that
 option) read 0.475 mV against 0.473 mV at the default, for 489 s of ngspice time.
+
+Slice figures
+-------------
+
+``measure/slice_post.py`` reads the slice bench's ``slice.dat`` (the far ends, ``en`` and the
+eight select lines at the sequencer's outputs) and prints six figures. An event is one
+closing of a column's switch, and the n-th closing of a column belongs to line n.
+
+=====================  =========================================================================
+figure                 definition
+=====================  =========================================================================
+``wake_us``            from ``en`` rising to the last time column 1's far end is outside 10 mV
+                       of its first code, up to en + 15 us or its second closing, whichever
+                       comes first; 999 when it is outside at that time
+``drive_err_mv``       lines 2 and 3: worst far-end error 2.5 us after closing, and for an odd
+                       column also at its line's end, after its switch opened
+``settle_us``          lines 2 and 3: worst time from closing to the far end's last exit of the
+                       10 mV band while the column is driven (an odd column until out_a opens,
+                       an even one to the line's end); 999 when it is outside at the end
+``func_err_mv``        line 4, as drive_err_mv
+``float_step_mv``      lines 2 and 3: worst change of the far end from 1 ns before the column's
+                       select line falls to 1 ns before it rises again (or the record's end)
+``buffer_spread_mv``   lines 2 and 3: for each line and parity, the four buffers' 2.5 us
+                       errors, largest minus smallest (signed); the worst of the four groups
+=====================  =========================================================================
+
+The floating step is read on the far end, 1 ns ahead of the select line at the
+sequencer's output, so the switch itself (a shifter's delay later) has not moved yet. It
+holds the output switch's own charge and whatever the buffer's next step couples through
+the open switch. The spread needs the four columns of a group to step between the same
+codes, as the P and P-bar lines do, and fails otherwise. The rows are float_step (at most
+0.5 mV at every corner) and the locked wake, drive, settle and function rows; the spread
+has no row yet.
+
+The script was tested on synthetic records (``measure/tests/synth.py``) only: the slice
+bench was not run for these figures. The tests include a first line held 50 mV off (wake
+999, which fails the row), a wake of 14.84 us known in closed form and one past 15 us
+(999), an even column settling 2.68 us after closing (printed, no longer cut at 2.55 us),
+an unsettled event (999), floating steps of 0.3, 0.8 and -1.2 mV in both orders, and a
+spread of 6.11 mV in both orders of the four buffers.
+
+DAC selectors at every code
+---------------------------
+
+``bench/dacsel.py`` (bench ``dacsel``) runs the DAC block deck of ``bench/model_params.py``,
+one operating point at each code U = 0..63 with L = U mod 16, and compares, within each
+operating point, VL with t_U, VH with t_U+1 and dac_out with s_L. ``sel_err_mv`` is the worst
+\|dac_out - s_L\| (the 4-bit selector carries no DC current, so a right line is exact) and
+``sel_end_mv`` the worst \|VL - t_U\| or \|VH - t_U+1\|, which is the 6-bit selector's stack
+drop for a right tap and about a tap's 61 mV for a wrong one. The rows dac_select (0.1 mV)
+and dac_select_ends (0.5 mV, the selector drop of the drive budget) hold at every corner.
+
+=======  ===========  ===========  =================
+corner   sel_err_mv   sel_end_mv   ngspice
+=======  ===========  ===========  =================
+tt       0.00004      0.204        17 s
+ss_cold  0.00003      0.139
+ff_hot   0.00008      0.310
+=======  ===========  ===========  =================
+
+Schematic, ``signoff sim CONFIG dacsel --corner C``. The planted fault
+``tests/faults/dac_rom_tap_neighbour.patch`` wires the VL-side devices of tap 37 (nMOS and
+pMOS) to tap 38. On a patched copy at tt, sel_end_mv read 48.9 mV (dac_select_ends fails)
+and sel_err_mv stayed 0.00004 mV. The fault was run by hand on a copy, not through
+``signoff run --only faults``.
+
+Operating points of the .ac benches
+-----------------------------------
+
+The loop and psrr benches take their .ac about an operating point, and at some corners
+ngspice reaches it only through its transient fallback. On the extracted buffer at ss_cold
+Newton, gmin stepping and source stepping all fail for a buffer in unity gain, and the
+psrr chain at ss_cold, code 1023, VDDA 4.5 V does the same. The schematic buffer converges
+directly, and so do the other corners. Neither a nodeset of the bias lines and outputs,
+gmin, rshunt, pivot tolerances nor KLU changed that.
+
+The fallback is a transient of fixed length, 10 us by default. That was too short twice.
+The buffer with both switches open stopped 2.4 mV short of its settled output (loop,
+ss_cold), and the hold node behind its 1 Gohm tie, a 0.5 ms time constant, stopped 26 mV
+from its leakage balance (psrr_ends, ss_cold, code 1023, 4.5 V, where it settles 78 mV
+below the tie). Each bench therefore sets ``optran 1 1 1 STEP STOP 0``, so that Newton and
+both stepping methods are still tried first, and the fallback runs 100 us in the loop
+bench and 5 ms in the psrr chain.
+
+Each bench also checks the point it used and prints ``op_tran_dev_mv``:
+
+* loop: every source steps up at time zero with every node at 0 V and the circuit runs
+  150 us; the figure is the largest difference between that run's end and the operating
+  point over vo, vbn, vbp and the inner nodes a2, b2, fpp, fnp, tn and tp of both buffers.
+* psrr and psrr_ends: a 2 ms transient starts from the operating point with the 1 Gohm
+  tie; the figure is the largest move of the hold node, the buffer output and the far end.
+  A point that is no equilibrium drifts, and 2 ms is four time constants of the hold node.
+
+The rows loop_op_point, psrr_op_point and psrr_ends_op_point hold the figure to 0.1 mV.
+Runs while the benches were written (``signoff sim signoff/rinda.toml BENCH --corner C``,
+the extracted buffer of the signed-off layout): loop 0.016 mV at ss_cold (phase margin
+63.5 deg, as before), 0.0001 mV at tt and 0.008 mV at ff_hot; psrr_ends at ss_cold
+0.072 mV at code 1023 with VDDA 4.5 V and at most 0.0005 mV elsewhere, with the rejection
+there 43.1 dB against 42.8 dB read about the short fallback's point.
+
+KLU
+---
+
+Every transient deck sets ``.options klu``. Each bench was run at tt with and without it
+(``signoff sim`` for the run, then the same run.sp with the option added, in ngspice
+alone): every printed figure agreed within 0.014 mV, and the loop's phase margin at
+ss_cold within 0.001 deg. The psrr bench with KLU read 59.413 dB at tt, against 59.4 dB in
+the last sign-off run without it. These runs used the signed-off buffer and layout. The slice bench at tt printed the same wake, drive, settle and
+function figures to five digits, with 35,004 time points against 35,017, and its far ends
+agreed within 0.16 mV point by point while slewing. ngspice time fell as follows.
+
+==============  ===========  ========
+bench           default (s)  KLU (s)
+==============  ===========  ========
+slice           370          241
+wake_ramp       59.8         47.0
+hold, each      44.5         31.4
+dacstep, each   41.1         31.6
+servo           33.6         23.3
+ripple          28.9         20.4
+startup         14.0         9.8
+power           10.1         8.1
+chain, sample   9.7          8.2
+==============  ===========  ========
+
+The small benches (bias, lsdelay, sleep) take 0.1 to 0.3 s longer with KLU and keep it,
+so that every transient deck runs the same solver.

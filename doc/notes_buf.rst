@@ -10,17 +10,23 @@ Topology in one paragraph
 -------------------------
 
 Each input (inp, inn) drives a pMOS follower (up about 1.2 V) and an nMOS follower (down
-about 1.3 V); the pMOS followers feed the nMOS pair and the nMOS followers the pMOS pair
-(RINDA architecture, "Why source followers"). The pairs (10 uA tails) fold into a
+about 1.3 V); the pMOS followers feed the nMOS pair and the nMOS followers the pMOS pair.
+A follower carries a constant current, so its gate charge depends only on the held
+voltage and not on how the pair rebalances while the buffer slews. The pairs (10 uA tails) fold into a
 cascoded summing circuit whose right branch holds the floating class-AB control (nMOS
 and pMOS between the output-device gates, biased by replica diode stacks); the left
 branch holds a matching floating source and is the bottom mirror's input. Miller
 compensation: 0.6 pF of cap_mim_m3_1 from vo to each output gate, each through about
 4.9 kohm of res_high_po. Two transmission-gate output switches (nMOS W=20, pMOS W=40,
-L=0.5) with half-size dummies on the column side. Every current is a repeated unit mirror
-of vbn or vbp; en low clamps the cascode and class-AB lines, the mirror gate and both
-output gates to their off rails (vbn, vbp are already off in rinda_bias). 63 MOSFETs,
-2 MIM capacitors, 2 poly resistors.
+L=0.5) with half-size dummies on the column side. Each switch has its own drivers on
+VDDA: both main gates come from sel_a (or sel_b) through matched inverter paths, and the
+dummies turn on through a long-L stage 1.2 to 3.1 ns after both main devices are off.
+Each pMOS follower's source has a clamp whose gate line (vclp, vcln) comes from its own
+diode stack on a filtered copy of vbp, and each folding node fb1, fb2 has a small pMOS
+clamp to VSS. Every current is a repeated unit mirror of vbn or vbp; en low clamps the
+cascode, class-AB and clamp lines, the mirror gate and both output gates to their off
+rails (vbn, vbp are already off in rinda_bias). 95 MOSFETs, 2 MIM capacitors, 3 poly
+resistors.
 
 Design failures, causes and fixes
 ---------------------------------
@@ -35,7 +41,8 @@ Design failures, causes and fixes
    2.5 uA), its diode lengthened to L=4 to keep the same voltage. Now 79 uA at tt.
 3. **Hold-node coupling from VDDA through the nMOS follower (-46 dB, 0.5% of C_H).**
    Cause: the nMOS follower's drain on VDDA puts its Cgd between VDDA and the floating
-   hold node: half of rinda_sh's 1% budget (RINDA architecture, Budgets: Rejection).
+   hold node: half of the 1% of C_H that the
+   rejection budget allows rinda_sh.
    Fix: the nMOS follower's drain sits on the pMOS follower's source (which tracks the
    input); that node gets two source units (10 uA), of which the nMOS follower takes
    5 uA. Same current, Cgd bootstrapped; the coupling fell to -55 to -63 dB (tt,
@@ -199,9 +206,209 @@ Open points
   (ideal stand-in) the buffer draws about 126 uA at ff_hot.
 - Offset at 4.2 V is twice that at mid-code (only the pMOS pair follows there). The
   uniformity row is judged at mid-code; the chain bench will give the real figure.
-- The dummies' benefit assumes sel_x and sel_xb switch together: with sel_ab 5 ns late
-  the code-1023 pedestal is back at 2.1 mV. The level shifter's real skew (up to
-  10 ns) decides it; ordered drivers as in rinda_sh would fix it at the cost of a few
-  devices.
+- The dummies' benefit assumed sel_x and sel_xb switch together: with sel_ab 5 ns late
+  the code-1023 pedestal was back at 2.1 mV. The switches now have ordered drivers
+  (item 12).
 - Not run: the 37 us slice with four copies (estimate from 2.5 s CPU per 13 us of one
   buffer: well under a minute of buffer share), wake-up from en.
+
+Held node after a full-scale step
+---------------------------------
+
+Once its sample gate opens, the hold node floats on the buffer's input, so any node
+coupled to inp that has not reached its final value at that moment moves the held
+voltage when it settles. The block bench ``bench/kick.sp`` measures this. One rinda_sh
+fed from a source through 2 kohm drives the buffer, which drives a panel column on each
+output. A twin rinda_sh on the same source drives nothing, and the held-node error is
+the held voltage less the twin's, 2.5 us after both gates open. The slots of 2.65 us
+follow the slice's timing (samp and the column switch close together, samp opens after
+75 ns, the switch 25 ns before the next slot) with codes 1023, 1023, 0, 0, 1023, 0, 1023 on
+columns a, b, a, b, a, b, a. The first slot, 1.5 us after the enables, only sets the
+columns. The measured slots are a fall and a rise of the buffer onto a column held at
+each end, and a still buffer pulled across the range by the column it closes onto. The
+first of them comes 4.15 us after the enables, about as early as a line can come after
+a wake (4.1 us). The row ``hold_kick`` holds the worst of them to 0.8 mV at every corner and both
+temperature ends. A run with reltol 3e-5 and a 0.5 ns step read within 0.01 mV of the
+bench's own settings (ff_hot, 105 C). A run takes about 14 s.
+
+11. **Held node 6.7 mV (ff_hot, 105 C) to 8.8 mV (tt, 105 C) low after a full-scale fall,
+    extracted buffer.** The same bench on the schematic read at most 0.58 mV on a fall
+    but 2.3 mV on a rise (ff_hot, 105 C). Probing the floating node against fpp, fnp,
+    fpn, fnn, tn, tp, vcl and vbp found four paths:
+
+    - The drawn inp runs beside nets that follow vo: 0.35 fF to fnn, 0.21 fF to inn and
+      0.17 fF to fpn. They fall 2.4 to 3.9 V after the gate opens, about 3.5 mV. Fix in
+      the layout (inp shielded in VSS from every net that moves with vo); each 0.1 fF
+      costs about 0.6 mV.
+    - In a fall fb1, fb2 and the pMOS pair's tail tp went to VDDA while the pair slewed.
+      tp's swing through the pair's 40 um2 gate held fnp about 20 mV above its final
+      0 V when the gate opened, and the nearly cut-off nMOS follower carried that to the
+      hold node (up to 1.0 mV at ss, 105 C, 4.5 V, schematic, more with the 39 fF of
+      drawn wire on fnp). Fix: a small pMOS clamp on each fold node, gate and drain on
+      VSS, well on its source, off below about 0.8 V.
+    - Both follower-source clamps shared vcl. The inn side's clamp, rising with vo, kicked
+      vcl through its well, and at the top codes the clamped fpp carried the kick through
+      the cut-off follower's gate-to-well capacitance (about 8% of C_H). Fix: vclp and
+      vcln, each with its own stack.
+    - A slewing buffer moves vbp by about 2 mV for a microsecond. The vcl stack turns a
+      change of its source current into about 0.7 V times that fraction, so vclp moved
+      10 mV across the opening. Fix: the stack sources' gate is fed through 0.25 Mohm of
+      res_high_po, and the sources' own gates (about 2 pF to VDDA) filter it.
+
+Three attempts, each with ``signoff sim`` of a scratch configuration whose rinda_buf is
+the schematic under test (no layout), worst over the bench's slots at ff_hot, 105 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Rise (mV)
+     - Fall (mV)
+   * - before
+     - signed-off netlist
+     - 2.27
+     - 0.58
+   * - 1
+     - two sink units per nMOS follower, four source units per pMOS follower, 1 pF on vcl
+     - 2.24
+     - 0.75
+   * - 2
+     - as 1, vcl split into vclp and vcln, no capacitor
+     - 1.40
+     - 0.73
+   * - 3
+     - as 2 with the fold-node clamps, a filter on the stack sources' gate and larger
+       stack devices
+     - 0.64
+     - 0.46
+   * - kept
+     - as 3 with the followers' one sink and three source units of before, the stack
+       sources of item 13 and the filter of item 14
+     - 0.25
+     - 0.39
+
+In attempt 1 the capacitor held a 38 mV kick from the clamps' wells for half a
+microsecond, which made the rise no better. The extra follower units of attempts 1 to 3
+were meant to speed fnp's fall on the drawn wire, but with the fold-node clamps they made
+the schematic worse and cost 13 uA a buffer, so they were removed.
+
+Results of the kept netlist, schematic (``bench/kick.sp`` through the scratch
+configuration, ``--corner C``, both temperatures from the row), in mV. The columns
+marked before are the signed-off netlist, as schematic and with its drawn buffer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kick, -40 C
+     - kick, 105 C
+     - before, -40 C
+     - before, 105 C
+     - before extracted, -40 C
+     - before extracted, 105 C
+   * - tt
+     - 0.26
+     - 0.37
+     - 1.14
+     - 1.52
+     - 3.20
+     - 8.75
+   * - ss_cold
+     - 0.22
+     - 0.32
+     - 0.77
+     - 1.07
+     - 2.93
+     - 7.26
+   * - ff_hot
+     - 0.29
+     - 0.39
+     - 0.97
+     - 2.27
+     - 3.39
+     - 6.68
+
+The kept netlist is not drawn yet. Its devices were added by hand to the old extraction
+(old wiring, new circuit) as an estimate: 3.2 to 4.1 mV, almost all of it the inp
+couplings of the first path, and 0.5 to 1.1 mV once those three couplings were moved to
+VSS. The remainder there came from the old vcl wire, which ran beside fpn (5.6 fF), a2
+(3.0 fF) and b1 (2.7 fF). vclp must stay on the inp side of the core, away from those
+nets.
+
+12. **Output-switch dummies turned on before their main devices were off.** rinda_ls
+    raises outb 0.41 to 0.56 ns before out falls, and each switch's pMOS main device and
+    nMOS dummy were driven from sel_xb. Fix: drivers on VDDA from sel_x. The pMOS gate
+    gets one inverter (W 2/4, 40 um gate) and the nMOS gate two (W 1/2 then 2/4, 20 um
+    gate); the one-stage path drives twice the load, so both devices turn off within
+    0.13 ns. The dummies are driven from sel_xb through an L=6 inverter (W 0.42/0.84)
+    and a small one, and turn on 1.2 to 3.1 ns after both main devices are off.
+
+Driver timing (scratch deck, 50% crossings at an opening, schematic), ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sel_ab before sel_a
+     - nMOS gate after pMOS gate
+     - pMOS dummy after both
+     - nMOS dummy after both
+   * - tt
+     - 0.41
+     - 0.10
+     - 1.34
+     - 1.86
+   * - ss_cold
+     - 0.42
+     - 0.10
+     - 1.28
+     - 1.80
+   * - ff_hot
+     - 0.42
+     - 0.12
+     - 1.24
+     - 1.74
+   * - ss, 105 C, 4.5 V
+     - 0.56
+     - 0.13
+     - 2.36
+     - 3.08
+
+The floating column's step was read with a scratch deck in the slice's timing (switch
+closed 2.525 us, next slot 25 ns after it opens, codes 0, 1023, 1023, 0 on columns a, b,
+a, b), far and near end from 5 ns before the opening to 2.45 us after. Worst step,
+schematic: 0.25 / 0.21 / 0.33 / 0.23 mV at tt / ss_cold / ff_hot / ss, 105 C, 4.5 V
+(before: 0.37 / 0.39 / 0.45 / 0.11 mV). The old drawn buffer read 1.94 mV (tt) and
+2.00 mV (ff_hot), with the skew playing almost no part. The steps came when the buffer
+swung onto the other column 25 ns after the opening, through 13.2 fF of drawn wire
+between vo and out_a (12.1 fF to out_b) in the switches (0.17 mV per fF of full-scale
+swing into a 35 pF column). The drawn switches must keep vo and out_x apart to about
+1.5 fF for the slice's 0.5 mV row.
+
+13. **Offset at the top code grew from 12.5 to 18.2 mV sigma once the clamp lines were
+    split.** Near the top code both nMOS-pair inputs sit on their clamps, so vclp - vcln
+    is an input of the pair, and each high-overdrive stack turns a mismatch of its
+    source current into about 0.7 V times that fraction. Fix: stack sources W=40 L=8
+    (same W/L as before, four times the area): 14.1 mV. Diodes of W=8 L=16 gained
+    nothing more (13.9 mV) and slowed the lines enough to bring the held-node error back
+    to 0.77 mV at ff_hot, so they stay at W=4 L=8. Runs: a scratch deck with three
+    buffers at 0.3, 2.25 and 4.196 V on their columns, far end less input after 7.9 us,
+    30 samples at tt; 6.8 / 4.3 / 14.1 mV sigma (7.0 / 3.4 / 12.5 mV before). The
+    other devices drew the same samples in these three runs. After item 14 removed two
+    devices the draws changed, and the same deck read 6.1 / 4.4 / 11.2 mV; 30 samples
+    give a sigma to about 13%.
+14. **First line after a wake 7.9 mV off on the held node (ss, 105 C, 4.5 V).** With the
+    larger sources, the filter of 0.5 Mohm and 1 pF of MIM had a time constant of about
+    1.4 us, and the clamp lines were still settling when a line came 4.65 us after the
+    enables. Fix: one 0.25 Mohm segment and no MIM, so the sources' own gates are the
+    filter's capacitance (about 0.5 us); the bench now starts its slots that early.
+
+Other rows re-run on the kept netlist, schematic, through the scratch configuration:
+loop phase margin 66.2 deg at tt and 62.6 deg at ff_hot (66.2 and 62.9 before); power
+4.81 mW at tt (4.75 before); rejection_ends at code 1023 and 4.5 V, 42.9 dB at tt and
+38.4 dB at ss_cold with 105 C (44.3 and 39.3 before); rejection_ends at code 1023 and
+5.5 V, 42.7 dB at ff_hot and 45.4 dB at ss_cold; at code 0, 51.4 dB at ss_cold with
+4.5 V and at tt with 5.5 V; wake_ramp 10.31 us at ss_cold; hold droop 0.48 mV at ff_hot
+(0.49 mV before). Not run on the kept netlist: the
+slice, chain, hold, psrr_ends at the other codes and supplies, and anything extracted.

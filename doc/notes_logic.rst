@@ -15,9 +15,15 @@ Logic bench
 ``bench/seq.sh`` compiles ``tb/tb_rinda_slice.sv``, ``rtl/rinda_model.sv`` and
 ``rtl/rinda_seq.sv`` with Icarus (``-g2012``) on every run, into the run folder
 (``$SIGNOFF_DIR``, else ``build/tb``), and runs the result. No parameter file is given, so
-the model is the ideal slice: 65 equal taps from 0.3 to 4.2 V, no pedestal, offset or gain
-error, and each column follows its buffer with a 0.3 us time constant while its switch is
-closed. The expected far end of a column is then exactly ``far_of_code`` of its code.
+the model is the ideal slice: 65 equal taps from 0.3 to 4.2 V, no pedestal, kick, offset or
+gain error, and each column takes its buffer's value at once while its switch is closed.
+The expected far end of a column is then exactly ``far_of_code`` of its code.
+
+The same testbench runs a second time, at every corner, as the command bench
+``seq_blocks`` (``bench/seq.sh --block-runs``): the script first writes a parameter file
+from that corner's block runs (``bench/model_params.py --buffer``), so the columns follow
+their measured slew rates and time constants and the held nodes carry the measured
+pedestal, kick and opening step. Its row is logic_with_block_runs.
 
 =================  =============================================  ==========================================
 step               stimulus                                       checked
@@ -51,12 +57,18 @@ Throughout the run the bench also checks the following:
   25 ns grid of edges, so a switch never moves at a sample.
 * Every column driven for at least 48 T is within tolerance of its code when its switch
   opens (46 openings), besides the checks at each whole line's end.
+* No sample is taken before the slice is awake. The model counts in ``early_samples``
+  every sample that closes before ``bias_en`` has been high for the bias start-up time
+  and ``ref_en`` for the servo start-up time (1.38 us and 1.25 us, the worst corner of the
+  startup and servo benches), or while ``buf_en`` is low; the bench checks the count is 0.
 
-The tolerance is half an LSB (1.9 mV). A column driven for a whole slot (50.5 T, 8.4 time
-constants) keeps at most 0.9 mV of a full-scale step, and 1.3 mV after the 48.5 T for which
-the b columns of line 4 are driven before the early load. Any other code lies at least one
-LSB away, so a column that got a wrong code misses by at least 0.66 LSB. Line 8 holds codes
-508 to 515, one LSB apart, on columns 1 to 8.
+The tolerance is the model's own ``settle_bound`` for 48 T: what a column keeps of a
+full-scale step in either direction after 48 T, plus the spread of the held-node kick
+over previous levels and the largest opening step, plus 1 uV of rounding. The ideal slice
+has none of these, so its tolerance is 1 uV. With the block runs of the schematic buffer
+it was 0.68, 0.47 and 0.83 mV at tt, ss_cold and ff_hot. Any other code lies at least one
+LSB away, so a column that got a wrong code misses by far more. Line 8 holds codes 508 to
+515, one LSB apart, on columns 1 to 8.
 
 The reset test counts, in ``x_outputs``, the output bits of rinda_seq (26, ready
 included) that were x or z at any sample after a reset. The samples are taken at the
@@ -68,22 +80,26 @@ is not 0, and then signoff keeps no figure of the run, so both logic rows read "
 measured" and fail. It also exits non-zero, with no figure, after a compile error or a
 simulation that ended without its closing line. ``failures`` counts the failed checks.
 
-The results below come from the RTL and the model's ideal slice. The largest error of the
-86 settled values judged in the clean run is 0.27 LSB.
+The results below come from the RTL and the model's ideal slice, except the
+seq_blocks line, which uses the schematic buffer's block runs.
 
 =====================================================  ========  ========  =========  ========
 command                                                checks    failures  x_outputs  CPU
 =====================================================  ========  ========  =========  ========
-``signoff sim CONFIG seq``                             136       0         0          1 s
-the same on a copy patched with out_a_opens_late       136       43        0          1 s
+``signoff sim CONFIG seq``                             137       0         0          1 s
+``signoff sim CONFIG seq_blocks --corner C``           137       0         0          55-75 s
 =====================================================  ========  ========  =========  ========
 
-The planted fault ``tests/faults/out_a_opens_late.patch`` opens out_a_k one clock late,
-half a clock after out_b_k closes. Buffer k then drives both its columns with column 2k's
-code for 25 ns, which the schedule windows, the overlap counts and the settled values of
-columns 1, 3, 5 and 7 all catch. Two other copies of the RTL were tried by hand. With dac
-left out of the reset, 10 output bits were unknown (``x_outputs = 10``, exit 1). With a
-load accepted in ARM, 8 checks failed.
+Two planted faults aim at this bench. ``tests/faults/out_a_opens_late.patch`` opens
+out_a_k one clock late, half a clock after out_b_k closes, so buffer k drives both its
+columns with column 2k's code for 25 ns; the schedule windows, the overlap counts and the
+settled values of columns 1, 3, 5 and 7 catch it. ``tests/faults/sample_in_arm_phase.patch``
+lets a load start a line as soon as ARM begins, so the first samples close before the
+servo has started; a hand run of the patched copy failed 13 checks, four of them in the
+early-sample count. Both are run by ``signoff run`` as faults of the logic_bench row.
+
+A copy of the RTL with dac left out of the reset was tried by hand: 10 output bits were
+unknown (``x_outputs = 10``, exit 1).
 
 Flow
 ----

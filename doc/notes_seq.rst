@@ -10,7 +10,7 @@ output cells, for benches), ``analog/rinda_ls.spice`` (level shifter) and
 Decisions
 ---------
 
-Edges (RINDA architecture, Line schedule). Every closing and every code change falls on a
+Edges. Every closing and every code change falls on a
 falling edge, every opening on a rising edge. The wake machine, the enables, the hold
 latch, the line counter and the "open" toggles are rising-edge registers; ``dac`` and the
 "close" toggles are falling-edge registers. A switch output is the XOR of its close and
@@ -42,8 +42,8 @@ Co-simulation (``bench/seq_io.spice``)
 
 ``.subckt rinda_seq_io clk rst_n en vddd_seq vss dac0 ... dac9 samp1 ... samp4 out_a1 ...
 out_a4 out_b1 ... out_b4 ref_en buf_en bias_en ready``. Inputs are analog (0..vddd) with
-the bench's own edges and source impedance; each of the 26 outputs (the architecture's 25
-plus ready) comes from its own sky130_fd_sc_hd__buf_2 on ``vddd_seq``; give that node its
+the bench's own edges and source impedance; each of the 26 outputs (the 25
+that the shifters take, plus ready) comes from its own sky130_fd_sc_hd__buf_2 on ``vddd_seq``; give that node its
 own source so the cells stay out of the sleep current. Inside: adc bridges at 0.5 vddd, one
 3-bit input vector and one 26-bit output vector into d_cosim (Icarus, ``simulation="ivlng"``,
 output delay 0.3 ns), dac bridges with 100 ps edges, the buf_2 cells. The global
@@ -77,7 +77,7 @@ Design failures
   unknown state, and Icarus takes 0 -> x -> 1 as two rising edges. Fix: one threshold,
   in_low = in_high = 0.5 vddd.
 * The bench's first version expected bias_en one clock after the first edge after ``en``;
-  the RTL (and the architecture's 2 T synchroniser) gives it two clocks after. Cause: the
+  the RTL's two-flop synchroniser gives it two clocks after. Cause: the
   bench's arithmetic; fixed in the bench.
 * Icarus 13 crashed (segmentation fault at start) on a local queue inside an automatic
   task, and returned true from ``$isunknown`` on known outputs inside a task. Fix: a

@@ -1,8 +1,9 @@
 """Agreement of the model with the transistor chain: reading both sides and comparing.
 
-Used by bench/agree.py. Every reader fails on a missing file, an unparsed line or a
-missing code, so a broken run never gives a figure.
+Used by bench/agree.py. Every reader fails on a missing file, an unparsed line, a value
+that is not finite, or a missing or repeated point, so a broken run never gives a figure.
 """
+import math
 import os
 
 import numpy as np
@@ -12,9 +13,9 @@ class MeasureError(Exception):
     pass
 
 
-def read_chain(path, times):
+def read_chain(path, times, column=1):
     """Far end at each read time from the chain's wrdata file (time, far end, hold node,
-    DAC output)."""
+    DAC output); column 2 gives the hold node and 3 the DAC output instead."""
     if not os.path.isfile(path):
         raise MeasureError(f"missing {path}")
     try:
@@ -23,27 +24,36 @@ def read_chain(path, times):
         raise MeasureError(f"unparsed line in {path}: {err}") from None
     if data.ndim != 2 or data.shape[1] != 4:
         raise MeasureError(f"{path}: expected time, far end, hold node and DAC output columns")
-    t, far = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if column not in (1, 2, 3):
+        raise MeasureError(f"no column {column} in the chain's file")
+    t, far = data[:, 0], data[:, column]
     if np.any(np.diff(t) < 0):
         raise MeasureError(f"{path}: time is not monotonic")
     out = []
     for at in times:
-        if not t[0] <= at <= t[-1]:
+        if not math.isfinite(at) or not t[0] <= at <= t[-1]:
             raise MeasureError(f"{path} does not cover {at:.3e} s")
         out.append(float(np.interp(at, t, far)))
     return out
 
 
 def differences_mv(model, chain):
-    """model - chain of each code in mV, and the largest magnitude of them."""
+    """model - chain of each point in mV, and the largest magnitude of them."""
     if len(model) != len(chain) or not model:
         raise MeasureError(f"{len(model)} model values against {len(chain)} chain values")
+    for side, values in (("model", model), ("chain", chain)):
+        for k, v in enumerate(values):
+            if not math.isfinite(v):
+                raise MeasureError(f"{side} value {k} is {v!r}")
     diffs = [1e3 * (m - c) for m, c in zip(model, chain)]
     return diffs, max(abs(d) for d in diffs)
 
 
 def read_model(path, codes):
-    """Far end of each code from the model's result file (code, volts)."""
+    """Far end at each point from the model's result file, one 'point code volts' line
+    a point; codes[k] is the code that point k must carry."""
     if not os.path.isfile(path):
         raise MeasureError(f"missing {path}")
     found = {}
@@ -51,12 +61,21 @@ def read_model(path, codes):
         for number, line in enumerate(f, 1):
             fields = line.split()
             try:
-                code, volts = int(fields[0]), float(fields[1])
+                point, code, volts = int(fields[0]), int(fields[1]), float(fields[2])
             except (IndexError, ValueError):
                 raise MeasureError(f"{path}:{number}: unparsed line") from None
-            if len(fields) != 2:
+            if len(fields) != 3:
                 raise MeasureError(f"{path}:{number}: unparsed line")
-            found[code] = volts
-    if sorted(found) != sorted(codes):
-        raise MeasureError(f"{path}: codes {sorted(found)}, expected {sorted(codes)}")
-    return [found[c] for c in codes]
+            if not math.isfinite(volts):
+                raise MeasureError(f"{path}:{number}: {volts!r} is not a voltage")
+            if point in found:
+                raise MeasureError(f"{path}:{number}: point {point} repeated")
+            if not 0 <= point < len(codes):
+                raise MeasureError(f"{path}:{number}: no point {point}")
+            if code != codes[point]:
+                raise MeasureError(f"{path}:{number}: point {point} is code {code}, expected {codes[point]}")
+            found[point] = volts
+    if len(found) != len(codes):
+        missing = sorted(set(range(len(codes))) - set(found))
+        raise MeasureError(f"{path}: points {missing} missing")
+    return [found[k] for k in range(len(codes))]

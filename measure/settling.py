@@ -112,6 +112,21 @@ def settle_time(t, v, t0, t1, target, tol):
     return float(ts[i] + frac * (ts[i + 1] - ts[i]) - t0)
 
 
+def last_exit(t, v, t0, t1, target, tol):
+    """Time from t0 at which v last leaves target +/- tol before t1, or None when v is
+    outside the band at t1 (never settled in the window).
+
+    Unlike settle_time, an unsettled window is an answer here, so that a caller can give a
+    failing figure for it; a window outside the record still raises MeasureError.
+    """
+    t = np.asarray(t, float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0:.4g}..{t1:.4g} s is outside the record")
+    if abs(value_at(t, v, t1) - target) > tol:
+        return None
+    return settle_time(t, v, t0, t1, target, tol)
+
+
 def worst_abs(values):
     """The value of largest magnitude, sign kept; MeasureError on an empty list."""
     vals = list(values)

@@ -22,6 +22,10 @@ module gray_sweep;
     fd = $fopen(path, "w");
     if (fd == 0) $fatal(1, "gray_sweep: cannot write %s", path);
 
+    // the model's held values are valid once bias and servo have started
+    #1;
+    #(model.ready_time_ns() - $realtime);
+
     for (int code = 0; code < 1024; code++) begin
       dac = code[9:0];
       samp[0] = 1'b1;

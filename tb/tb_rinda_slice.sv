@@ -7,12 +7,12 @@ module tb_rinda_slice;
   localparam int  LINE = 109;
   localparam real LSB = 3.9 / 1024.0;       // V
 
-  // A column driven for a whole slot (50.5 T, 8.4 time constants of the ideal slice's
-  // 0.3 us) is left at most 0.9 mV from a full-scale step, and 1.3 mV after the 48 T that
-  // counts as settled here. Half an LSB clears that and still fails a column that holds
-  // any code other than its own.
-  localparam real TOLERANCE = 0.5 * LSB;
+  // A column closed for 48 T or more counts as settled. Its tolerance is the model's own
+  // bound for that time (the rest of a full-scale step, the kick's spread and the opening
+  // step, all zero in the ideal slice) and 1 uV of rounding, so it follows the column
+  // dynamics of whatever parameter file the model runs with.
   localparam real SETTLED = 48.0 * T;
+  real tolerance;
 
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b0, load = 1'b0;
   logic [79:0] code = '0;
@@ -102,7 +102,7 @@ module tb_rinda_slice;
     #2;
     err = col[n] - model.far_of_code(code_close[n]);
     settled_checks++;
-    check(err < TOLERANCE && -err < TOLERANCE,
+    check(err < tolerance && -err < tolerance,
           $sformatf("column %0d on opening after %.1f T: %.4f V for code %0d (error %.3f LSB)",
                     n, held_for / T, col[n], code_close[n], err / LSB));
   endtask
@@ -117,7 +117,7 @@ module tb_rinda_slice;
     real err;
     for (int n = 1; n <= 8; n++) begin
       err = col[n] - model.far_of_code(code_of(c, n));
-      check(err < TOLERANCE && -err < TOLERANCE,
+      check(err < tolerance && -err < tolerance,
             $sformatf("%s: column %0d at %.4f V for code %0d (error %.3f LSB)", what, n, col[n], code_of(c, n), err / LSB));
     end
   endtask
@@ -177,6 +177,8 @@ module tb_rinda_slice;
     L[8] = line_of(508, 509, 510, 511, 512, 513, 514, 515);
     IGNORED = line_of(1, 2, 3, 4, 5, 6, 7, 8);
     seed = SEED;
+    tolerance = model.settle_bound(SETTLED) + 1e-6;
+    $display("column tolerance %.4f mV after %.0f T", tolerance * 1e3, SETTLED / T);
 
     // reset at power-up, inputs random
     repeat (3) begin @(negedge clk); random_inputs(); end
@@ -298,6 +300,7 @@ module tb_rinda_slice;
     check(overlap == 0, $sformatf("out_a_k and out_b_k never closed together (%0d times)", overlap));
     check(model.overlaps == 0, $sformatf("the model saw no overlap (%0d)", model.overlaps));
     check(code_under_gate == 0, $sformatf("dac never changes while a samp is closed (%0d times)", code_under_gate));
+    check(model.early_samples == 0, $sformatf("no sample before bias and servo have started (%0d samples)", model.early_samples));
     for (int n = 1; n <= 8; n++)
       check(moved[n] == 0, $sformatf("column %0d never moves while its switch is open (%0d samples)", n, moved[n]));
 

@@ -7,13 +7,14 @@ T = 50e-9
 LINE = 109 * T
 T_EN = 0.1e-6
 T0 = 1.0e-6   # start of line 1
+OPEN_DELAY = 8e-9
 
 
-def schedule(nlines):
+def schedule(nlines, t0=T0):
     """(col, line, t_close, t_open) for every column event."""
     ev = []
     for n in range(nlines):
-        s = T0 + n * LINE
+        s = t0 + n * LINE
         for k in range(1, 5):
             ta = s + (0.5 + 2 * (k - 1)) * T
             ev.append((2 * k - 1, n + 1, ta, ta + 50.5 * T))
@@ -23,17 +24,18 @@ def schedule(nlines):
     return ev
 
 
-def record(lines, tau=200e-9, taus=None, offsets=None, pedestals=None, dt=5e-9):
+def record(lines, tau=200e-9, taus=None, offsets=None, pedestals=None, dt=5e-9, t0=T0):
     """A dict of vectors like slice.dat. taus[(col, line)] overrides tau; offsets adds a
-    settled error (V) to an event; pedestals adds a step (V) when an event's switch opens."""
+    settled error (V) to an event; pedestals adds a step (V) when an event's switch opens;
+    t0 is the start of line 1."""
     taus = taus or {}
     offsets = offsets or {}
     pedestals = pedestals or {}
     nl = len(lines)
-    t_end = T0 + nl * LINE + 0.2e-6
+    t_end = t0 + nl * LINE + 0.2e-6
     t = np.arange(0, t_end, dt)
     data = {"time": t, "v(en)": np.where(t >= T_EN, 1.8, 0.0)}
-    ev = schedule(nl)
+    ev = schedule(nl, t0)
     for k in range(1, 5):
         for name, col in ((f"v(outa{k})", 2 * k - 1), (f"v(outb{k})", 2 * k)):
             sel = np.zeros_like(t)
@@ -51,10 +53,12 @@ def record(lines, tau=200e-9, taus=None, offsets=None, pedestals=None, dt=5e-9):
             t_next = evs[i + 1][2] if i + 1 < len(evs) else t_end + 1
             on = (t >= tc) & (t < to)
             far[on] = target + (v - target) * np.exp(-(t[on] - tc) / tau_e)
-            v_open = target + (v - target) * np.exp(-(to - tc) / tau_e) + pedestals.get((col, n), 0.0)
+            v_open = target + (v - target) * np.exp(-(to - tc) / tau_e)
             hold = (t >= to) & (t < t_next)
             far[hold] = v_open
-            v = v_open
+            # the switch itself opens a shifter's delay after its select line
+            far[hold & (t >= to + OPEN_DELAY)] += pedestals.get((col, n), 0.0)
+            v = v_open + pedestals.get((col, n), 0.0)
         first = evs[0][2]
         far[t < first] = 0.0
         data[f"v(far{col})"] = far

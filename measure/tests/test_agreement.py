@@ -19,10 +19,10 @@ def _chain(path, levels, step_at=(1e-6, 2e-6), tau=50e-9):
     np.savetxt(path, data)
 
 
-def _model(path, pairs):
+def _model(path, rows):
     with open(path, "w") as f:
-        for code, volts in pairs:
-            f.write(f"{code} {volts:.9e}\n")
+        for point, code, volts in rows:
+            f.write(f"{point} {code} {volts:.9e}\n")
 
 
 def test_chain_reads_settled_levels(tmp_path):
@@ -33,6 +33,17 @@ def test_chain_reads_settled_levels(tmp_path):
     # a read right after a step sees the step unfinished, not the next level
     early = agreement.read_chain(str(p), [1.05e-6])[0]
     assert 0.3 < early < 2.25 - 0.5
+
+
+def test_chain_hold_and_dac_columns(tmp_path):
+    p = tmp_path / "agree_chain.dat"
+    _chain(p, [0.3, 2.25, 4.196])
+    at = [1.95e-6]
+    far = agreement.read_chain(str(p), at)[0]
+    assert agreement.read_chain(str(p), at, column=2)[0] == pytest.approx(far + 1e-3, abs=1e-9)
+    assert agreement.read_chain(str(p), at, column=3)[0] == pytest.approx(far - 2e-3, abs=1e-9)
+    with pytest.raises(MeasureError):
+        agreement.read_chain(str(p), at, column=4)
 
 
 def test_worst_difference_both_orders():
@@ -52,8 +63,14 @@ def test_worst_difference_both_orders():
 
 def test_model_file_in_any_order(tmp_path):
     p = tmp_path / "agree_model.txt"
-    _model(p, [(1023, 4.195), (0, 0.301), (512, 2.249)])
+    _model(p, [(2, 1023, 4.195), (0, 0, 0.301), (1, 512, 2.249)])
     assert agreement.read_model(str(p), CODES) == pytest.approx([0.301, 2.249, 4.195])
+
+
+def test_model_points_may_share_a_code(tmp_path):
+    p = tmp_path / "agree_model.txt"
+    _model(p, [(0, 87, 0.632), (1, 1023, 4.195), (2, 87, 0.634)])
+    assert agreement.read_model(str(p), [87, 1023, 87]) == pytest.approx([0.632, 4.195, 0.634])
 
 
 def test_missing_inputs_fail(tmp_path):
@@ -80,12 +97,104 @@ def test_garbled_inputs_fail(tmp_path):
         agreement.read_chain(str(p), [3.5e-6])
 
     m = tmp_path / "agree_model.txt"
-    m.write_text("0 0.3\n512 2.25 extra\n1023 4.196\n")
+    m.write_text("0 0 0.3\n1 512 2.25 extra\n2 1023 4.196\n")
     with pytest.raises(MeasureError):
         agreement.read_model(str(m), CODES)
-    m.write_text("0 0.3\n512 x\n1023 4.196\n")
+    m.write_text("0 0 0.3\n1 512 x\n2 1023 4.196\n")
     with pytest.raises(MeasureError):
         agreement.read_model(str(m), CODES)
-    _model(m, [(0, 0.3), (1023, 4.196)])
+    # the old two-field form
+    m.write_text("0 0.3\n512 2.25\n1023 4.196\n")
     with pytest.raises(MeasureError):
         agreement.read_model(str(m), CODES)
+    _model(m, [(0, 0, 0.3), (2, 1023, 4.196)])
+    with pytest.raises(MeasureError):
+        agreement.read_model(str(m), CODES)
+    # a point carrying another code than the bench set
+    _model(m, [(0, 0, 0.3), (1, 511, 2.25), (2, 1023, 4.196)])
+    with pytest.raises(MeasureError):
+        agreement.read_model(str(m), CODES)
+    # a point beyond the list
+    _model(m, [(0, 0, 0.3), (1, 512, 2.25), (2, 1023, 4.196), (3, 1023, 4.196)])
+    with pytest.raises(MeasureError):
+        agreement.read_model(str(m), CODES)
+
+
+def test_repeated_point_fails(tmp_path):
+    # a repeated line would overwrite the first silently
+    m = tmp_path / "agree_model.txt"
+    _model(m, [(0, 0, 0.3), (1, 512, 2.25), (1, 512, 2.26), (2, 1023, 4.196)])
+    with pytest.raises(MeasureError):
+        agreement.read_model(str(m), CODES)
+    _model(m, [(0, 0, 0.3), (1, 512, 2.25), (2, 1023, 4.196), (2, 1023, 4.196)])
+    with pytest.raises(MeasureError):
+        agreement.read_model(str(m), CODES)
+
+
+@pytest.mark.parametrize("where", [0, 1, 2])
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_non_finite_difference_fails(where, bad):
+    good = [0.3, 2.25, 4.196]
+    broken = list(good)
+    broken[where] = bad
+    with pytest.raises(MeasureError):
+        agreement.differences_mv(broken, good)
+    with pytest.raises(MeasureError):
+        agreement.differences_mv(good, broken)
+    # the review's case: a nan between two finite values never reads as zero
+    with pytest.raises(MeasureError):
+        agreement.differences_mv([0.3, float("nan"), 4.196], [0.3003, 2.25, 4.1961])
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_non_finite_model_file_fails(tmp_path, word):
+    m = tmp_path / "agree_model.txt"
+    for where in range(3):
+        rows = ["0 0 0.3", "1 512 2.25", "2 1023 4.196"]
+        fields = rows[where].split()
+        rows[where] = f"{fields[0]} {fields[1]} {word}"
+        m.write_text("\n".join(rows) + "\n")
+        with pytest.raises(MeasureError):
+            agreement.read_model(str(m), CODES)
+
+
+@pytest.mark.parametrize("column", [0, 1, 2, 3])
+@pytest.mark.parametrize("word", ["nan", "inf"])
+def test_non_finite_chain_file_fails(tmp_path, column, word):
+    p = tmp_path / "agree_chain.dat"
+    _chain(p, [0.3, 2.25, 4.196])
+    rows = p.read_text().splitlines()
+    fields = rows[1500].split()
+    fields[column] = word
+    rows[1500] = " ".join(fields)
+    p.write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        agreement.read_chain(str(p), [0.95e-6, 2.95e-6])
+    with pytest.raises(MeasureError):
+        agreement.read_chain(str(p), [float("nan")])
+
+
+def _agree():
+    import importlib
+    import os
+    import sys
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
+    return importlib.import_module("agree")
+
+
+def test_agreement_sequence_reaches_each_code_both_ways():
+    agree = _agree()
+    seq = agree.SEQUENCE
+    off_grid = [87, 201, 299, 408, 596, 706, 849, 957]
+    for code in off_grid:
+        came_from = [seq[k - 1] for k in range(1, len(seq)) if seq[k] == code]
+        assert any(p < code for p in came_from) and any(p > code for p in came_from), code
+    steps = list(zip(seq, seq[1:]))
+    assert (1023, 87) in steps and (0, 957) in steps
+    where = agree.points()
+    times = [agree.slot_time(s) + a for s, _, a in where]
+    assert times == sorted(times)
+    # two reads before settling, the rest after out_a opens and before the next slot
+    assert sum(a < agree.T_CLOSED for _, _, a in where) == 2
+    assert all(agree.T_CLOSED < a < agree.T_SLOT for _, _, a in where if a >= agree.T_CLOSED)
+    assert len(where) == len(seq) + 2

@@ -1,0 +1,166 @@
+"""Known answers and failure cases of the block-run readers in bench/model_params.py."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
+
+import model_params as mp  # noqa: E402
+from model_params import ParamError  # noqa: E402
+
+PEDESTAL = [(0.3, -0.5e-3), (2.25, 0.2e-3), (4.196, 0.6e-3)]
+
+
+def _column(v0, target, slew_rise, slew_fall, tau, dt, n):
+    """Far end of the clamped first-order column from v0, n steps of dt."""
+    out = np.empty(n)
+    v = v0
+    for i in range(n):
+        out[i] = v
+        d = target - v
+        change = d * (1 - math.exp(-dt / tau))
+        change = min(change, slew_rise * dt) if d >= 0 else max(change, -slew_fall * dt)
+        v += change
+    return out
+
+
+def _dynamics(path, kicks, steps, slew_rise=6e6, slew_fall=4e6, tau=100e-9, dt=1e-9):
+    """A dynamics.dat for mp.DYNAMICS_LEVELS: kicks[(prev, new)] on the held node after the
+    sample, steps[level] on the far end 8 ns after out_a opens."""
+    levels = mp.DYNAMICS_LEVELS
+    stop = mp.DYNAMICS_START + len(levels) * mp.DYNAMICS_SLOT
+    t = np.arange(0, stop, dt)
+    din = np.full_like(t, levels[0])
+    hold = np.full_like(t, levels[0])
+    far = np.full_like(t, levels[0])
+    outa = np.zeros_like(t)
+    for k, level in enumerate(levels):
+        tc = mp.DYNAMICS_START + k * mp.DYNAMICS_SLOT
+        t_open = tc + mp.DYNAMICS_CLOSED
+        slot = (t >= tc) & (t < tc + mp.DYNAMICS_SLOT)
+        din[slot] = level
+        prev = levels[k - 1] if k else level
+        held = level + mp.interp(level, [p[0] for p in PEDESTAL], [p[1] for p in PEDESTAL])
+        held += kicks.get((prev, level), 0.0)
+        hold[slot] = np.where(t[slot] < tc + mp.DYNAMICS_SAMPLE, level, held)
+        closed = slot & (t < t_open)
+        outa[closed] = 1.8
+        start = far[np.nonzero(slot)[0][0] - 1] if k else level
+        far[closed] = _column(start, held, slew_rise, slew_fall, tau, dt, int(closed.sum()))
+        after = slot & (t >= t_open)
+        last = far[np.nonzero(closed)[0][-1]]
+        far[after] = last + np.where(t[after] >= t_open + 8e-9, steps.get(level, 0.0), 0.0)
+    with open(path, "w") as f:
+        f.write("time v(din) v(hold1) v(fara) v(outa)\n")
+        for row in zip(t, din, hold, far, outa):
+            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def test_slew_for_recovers_a_known_column():
+    # clamped column, 3.9 V step: slewing to 0.6 V of error, then tau 100 ns
+    sr, tau, e0, e = 6e6, 100e-9, 3.9, 30e-3
+    t_far = (e0 - sr * tau) / sr + tau * math.log(sr * tau / e)
+    assert mp.slew_for(e0, tau, t_far, e) == pytest.approx(sr, rel=1e-6)
+    # half the slew rate takes longer, and is found as such
+    t_slow = (e0 - sr / 2 * tau) / (sr / 2) + tau * math.log(sr / 2 * tau / e)
+    assert mp.slew_for(e0, tau, t_slow, e) == pytest.approx(sr / 2, rel=1e-6)
+    # faster than a plain exponential: no slewing
+    assert mp.slew_for(e0, tau, 0.5 * tau * math.log(e0 / e), e) == pytest.approx(e0 / tau)
+
+
+def test_last_exit_known_answer_and_unsettled():
+    t = list(np.linspace(0, 2e-6, 2001))
+    err = [0.1 * math.exp(-x / 100e-9) for x in t]
+    assert mp.last_exit(t, err, 0.0, 2e-6, 0.01) == pytest.approx(100e-9 * math.log(10), rel=1e-3)
+    with pytest.raises(ParamError):
+        mp.last_exit(t, [x + 0.02 for x in err], 0.0, 2e-6, 0.01)
+
+
+def test_dynamics_known_kicks_steps_and_slew(tmp_path):
+    kicks = {(0.3, 4.196): -2.5e-3, (4.196, 0.3): 0.4e-3, (2.25, 2.25): -0.1e-3}
+    steps = {0.3: -0.3e-3, 2.25: 0.05e-3, 4.196: -0.4e-3}
+    _dynamics(tmp_path / "dynamics.dat", kicks, steps)
+    got = mp.dynamics_params(str(tmp_path), PEDESTAL)
+    pairs = {(p, n): k for p, n, k in got["kick"]}
+    assert len(pairs) == 9
+    for pair, kick in pairs.items():
+        assert kick == pytest.approx(kicks.get(pair, 0.0), abs=2e-6)
+    assert dict(got["open_step"]) == pytest.approx(steps, abs=2e-6)
+    # rise and fall keep their own slew rates, not swapped
+    assert got["fit"]["rise"][0] == pytest.approx(6e6, rel=0.02)
+    assert got["fit"]["fall"][0] == pytest.approx(4e6, rel=0.02)
+    assert got["fit"]["rise"][1] == pytest.approx(100e-9, rel=0.02)
+    assert got["fit"]["fall"][1] == pytest.approx(100e-9, rel=0.02)
+
+
+def test_dynamics_slow_tau_is_seen(tmp_path):
+    _dynamics(tmp_path / "dynamics.dat", {}, {}, tau=200e-9)
+    got = mp.dynamics_params(str(tmp_path), PEDESTAL)
+    assert got["fit"]["rise"][1] == pytest.approx(200e-9, rel=0.02)
+
+
+def test_dynamics_unsettled_column_fails(tmp_path):
+    # 0.3 V/us cannot cross 3.9 V in a slot
+    _dynamics(tmp_path / "dynamics.dat", {}, {}, slew_rise=0.3e6)
+    with pytest.raises(ParamError):
+        mp.dynamics_params(str(tmp_path), PEDESTAL)
+
+
+def test_dynamics_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(ParamError):
+        mp.dynamics_params(str(tmp_path), PEDESTAL)
+    _dynamics(tmp_path / "dynamics.dat", {}, {})
+    rows = (tmp_path / "dynamics.dat").read_text().splitlines()
+    rows[5000] = rows[5000].replace("e", "x", 1)
+    (tmp_path / "dynamics.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(ParamError):
+        mp.dynamics_params(str(tmp_path), PEDESTAL)
+
+
+def _op(path, u, taps, subs, dac_out):
+    names = (["v(vrefl)"] + [f"v(xd.xcore.t{k})" for k in range(1, 65)] + ["v(xd.xcore.vl)"]
+             + [f"v(xd.xcore.s{k})" for k in range(1, 16)] + ["v(xd.xcore.vh)", "v(dac_out)"])
+    values = taps + subs + [dac_out]
+    with open(os.path.join(path, f"op{u}.dat"), "w") as f:
+        f.write(" ".join(names) + "\n")
+        f.write(" ".join(f"{x:.9e}" for x in values) + "\n")
+
+
+def _ops(path, wrong_tap=None, wrong_line=None):
+    taps = [0.3 + 3.9 * k / 64 for k in range(65)]
+    for u, l in zip(mp.END_CODES, mp.END_TAPS):
+        low = taps[u + 1] if u == wrong_tap else taps[u] + 0.1e-3
+        high = taps[u + 1] - 0.2e-3
+        subs = [low + (high - low) * k / 16 for k in range(17)]
+        line = l + 1 if u == wrong_line else l
+        _op(path, u, taps, subs, subs[line])
+
+
+def test_selector_errors_known_answer(tmp_path):
+    _ops(str(tmp_path))
+    errors = mp.selector_errors(str(tmp_path))
+    assert [e[0] for e in errors] == list(range(64))
+    assert [e[1] for e in errors] == [u % 16 for u in range(64)]
+    assert max(abs(e[2]) for e in errors) == pytest.approx(0.1e-3, abs=1e-9)
+    assert max(abs(e[3]) for e in errors) == pytest.approx(0.2e-3, abs=1e-9)
+    assert max(abs(e[4]) for e in errors) < 1e-9
+
+
+@pytest.mark.parametrize("u", [0, 37, 62])
+def test_selector_errors_wrong_tap_and_line(tmp_path, u):
+    _ops(str(tmp_path), wrong_tap=u)
+    errors = mp.selector_errors(str(tmp_path))
+    assert abs(errors[u][2]) == pytest.approx(3.9 / 64, rel=0.01)
+    _ops(str(tmp_path), wrong_line=u)
+    errors = mp.selector_errors(str(tmp_path))
+    assert abs(errors[u][4]) == pytest.approx(abs(errors[u][3] - errors[u][2] + 3.9 / 64) / 16, rel=0.01)
+
+
+def test_selector_errors_missing_code_fails(tmp_path):
+    _ops(str(tmp_path))
+    os.remove(tmp_path / "op40.dat")
+    with pytest.raises(ParamError):
+        mp.selector_errors(str(tmp_path))
