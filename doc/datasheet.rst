@@ -384,7 +384,7 @@ Layout
 
 .. figure:: rinda_buf_layout.png
 
-   The drawn core, rinda_buf with its two output switches, 98.3 x 184.0 um. Drawn by
+   The drawn core, rinda_buf with its two output switches, 164.8 x 348.1 um. Drawn by
    ``make layout-png`` from the GDS that ``make gds`` writes.
 
 Its floor plan, matching and sign-off are described in "rinda_buf layout".

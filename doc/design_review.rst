@@ -3,7 +3,10 @@ RINDA design review
 
 The plan was reviewed before any circuit was designed (findings R1 to R12), read again
 against the first circuit (S1 to S4), and the first slice on transistors was reviewed
-from its netlists and a clean-clone sign-off run (V1 to V5). Each finding keeps its
+from its netlists and a clean-clone sign-off run (V1 to V5). The signed-off slice was
+reviewed in three areas, the netlists and benches, the drawn buffer, and the model, logic
+and measurements (A1 to A5, L1 to L5, M1 to M5 and O1, O2 of its own table). Each finding
+keeps its
 failing case, severity, fix or the reason for none, and the test or run that covers it.
 A run named here is a ``signoff sim`` or ``signoff run`` of this project at the corner
 given. Figures say whether they come from the schematic or the extracted buffer.
@@ -278,3 +281,140 @@ Found while the model's parameter runs and the datasheet's curves were built.
      - None in the circuit; CI runs alone on the machine. The slice's CPU stays on the
        pending list (slice_cpu).
      - The closing CI run's slice times, printed by ``.ci/run``.
+
+Review of the signed-off slice
+------------------------------
+
+Read from the signed-off project and a clean-clone sign-off run of it. The figures are
+from ``signoff sim`` runs of this work unless they name the closing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - A1
+     - Agreement chain at ff_hot reaching code 0 from 1023: 5.92 mV against 3 mV. The bench
+       only climbed, and the model had no memory of the previous code.
+     - blocks model_agreement on a fall
+     - The chain reaches ten codes, eight off the calibration points, from both directions with
+       full-scale falls among them, and reads one point 1.0 us after closing; out_a opens as
+       the sequencer opens it. The model holds a kick against the previous level and an opening
+       step, both from block runs.
+     - ``agree`` at every corner; schematic buffer 1.61 / 2.80 / 2.08 mV (tt / ss_cold /
+       ff_hot), the closing run's figure in the README.
+   * - A2
+     - ff_hot, 1023 to 0: the held node ends 6.4 mV below dac_out 2.45 us after the gate opens;
+       it was most of the drive figure.
+     - costs drive margin, no block row
+     - rinda_buf: a pMOS clamp on each folding node (fnp held 20 mV up by tp's return),
+       separate clamp lines vclp and vcln with their own stacks, and their sources' gate
+       filtered from vbp (notes_buf, items 11 to 14). The redraw shields inp from every net
+       that follows vo (0.004 fF against 0.73 fF).
+     - ``kick``, row hold_kick (0.8 mV), every corner at -40 and 105 C: schematic 0.22 to 0.39
+       mV. Extracted, redrawn layout: 1.15 mV at tt and 1.73 mV at ss_cold, both 105 C, met
+       elsewhere; the rest follows the clamp lines' own wiring, listed in signoff/pending. A
+       0.4 V fall reads 0.96 mV at ff_hot, 105 C on the schematic (``kick_mid_mv``, listed).
+   * - A3
+     - slice_post capped an unsettled event at 2.55 us, so wake_us could not pass 12.06 us.
+     - locked row could not fail
+     - wake_us is the last time column 1's far end is outside 10 mV, up to en + 15 us, and 999
+       when it is outside then; settle_us has no cap.
+     - measure/tests: a first line held 50 mV off reads 999 and fails the row.
+   * - A4
+     - Even columns rising to 1023 in line 2 at ff_hot: 6.1 mV spread over the four buffers.
+     - costs drive and uniformity margin
+     - Separate, filtered clamp lines in rinda_buf; the bias repeaters come with the lanes.
+     - slice prints buffer_spread_mv (schematic buffer, tt: 1.20 mV); a row with the lanes.
+   * - A5
+     - The output-switch dummies assumed both gates switch together; the shifter's edges are
+       0.43 to 0.56 ns apart and the floating column stepped up to 1.99 mV.
+     - costs drive margin
+     - Ordered drivers in rinda_buf: both main gates from sel_x, dummies on 1.2 to 3.1 ns after
+       both main devices are off (tt, ss_cold, ff_hot, ss 105 C 4.5 V). The redraw takes vo to
+       out_x from 13 to 6 fF.
+     - slice, row float_step (0.5 mV): schematic 0.25 mV at tt. The extracted switches' 6 fF of
+       drain-source wiring keeps it over the row, listed in signoff/pending.
+   * - L1
+     - Tap rings in li with one contact each; the output switches share a well with the output
+       pMOS without a double ring.
+     - latch-up risk at the column pins
+     - Every ring strapped in met1 and tied at both upper corners; double rings around the
+       output devices and both switches; an n-well collector ring on VDDA between the output
+       bands and the pairs.
+     - DRC and LVS of rinda_buf; doc/layout.rst and its picture.
+   * - L2
+     - Automatic track order: fpp-fnn 7.26 fF against 0.47 fF on the twin; vcp between a1 and
+       a2.
+     - costs offset and rejection margin
+     - Every track and trunk named in order in the script, a second spine for the n side,
+       shields on inp and inn, vcp and vcn off the a and b trunks.
+     - measure/couplings.py on the extracted netlist: every twin's total within 10% (inp/inn
+       9.9/9.9 fF); the single couplings that are not are listed in doc/layout.rst.
+   * - L3
+     - The pMOS followers had no dummies and their source units stood A B A B A B.
+     - costs uniformity
+     - End dummies on both followers; source units A B B A A B (three units a side cannot share
+       one centroid), drawn at W = 10 as the bias unit, since W = 2.5 fingers fall in another
+       model bin.
+     - ``chain``, uniformity rows on the extracted buffer.
+   * - L4
+     - The class-AB replicas stood 36 to 45 um from the devices they copy.
+     - costs quiescent-current spread
+     - Output devices interleaved with their replicas (5 units against 4); each class-AB device
+       between the two units of its replica.
+     - ``power`` and ``chain`` on the extracted buffer.
+   * - L5
+     - The unity-gain wire from vo to inn was not drawn.
+     - parasitic missing from every figure
+     - vo comes down the core's edge between two VSS shields and ends 0.7 um from the inn port;
+       the ports are unchanged, so the loop bench can still break the loop.
+     - every row re-run on the re-extracted buffer in the closing run.
+   * - M1
+     - model_params.py never wrote the column's time constant; the model used 300 ns.
+     - model figure not from simulation
+     - Slew and time constant of each direction from a block run of the buffer into the ladder
+       at each corner (tau about 98 to 100 ns); a parameter file without them stops the model
+       when a column is driven.
+     - ``agree`` with the early read; ``seq_blocks`` (row logic_with_block_runs), whose
+       tolerance comes from the same figures.
+   * - M2
+     - DAC block runs covered U = 0 15 16 32 47 48 63 only; a decode slip changed no figure.
+     - coverage hole
+     - Every U with L = U mod 16 at each corner in the block runs and the new dacsel bench; the
+       model takes all 64 end offsets.
+     - ``dacsel``, rows dac_select and dac_select_ends; fault dac_rom_tap_neighbour (48.9 mV
+       against 0.5 mV at tt, hand run).
+   * - M3
+     - Agreement's codes sat on the calibration points, and out_a never opened.
+     - agreement showed little
+     - See A1.
+     - ``agree``.
+   * - M4
+     - The model ignored ref_en and bias_en, so a schedule that sampled before wake passed.
+     - logic bench blind to wake order
+     - Samples before the bias and servo start-up times (1.38 and 1.25 us) are counted in
+       early_samples and leave the hold node at 0 V; the bench checks the count.
+     - ``seq``; fault sample_in_arm_phase (13 failed checks in a hand run).
+   * - M5
+     - differences_mv returned 0.0 with a nan among its inputs.
+     - garbled input passed
+     - Non-finite values and repeated codes are refused.
+     - measure/tests: nan in each place, inf, a repeated code.
+   * - O1
+     - The loop and psrr_ends operating points came from ngspice's transient fallback,
+       unverified.
+     - rule
+     - The fallback runs 100 us (loop) and 5 ms (psrr chain) instead of 10 us, which had left
+       2.4 mV and 26 mV; each bench prints the point's difference from a long transient.
+     - rows loop_op_point, psrr_op_point and psrr_ends_op_point (0.1 mV): 0.016 and 0.072 mV at
+       ss_cold while the benches were written.
+   * - O2
+     - Three design notes cited the plan by name.
+     - style
+     - The facts are said instead.
+     - read again for this table.

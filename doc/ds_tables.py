@@ -15,7 +15,8 @@ HEADER = ("row", "condition", "limit", "tt", "ss_cold", "ff_hot", "source", "sta
 WIDTHS = "14 30 10 12 12 12 10 10"
 
 # where a command bench's figure comes from; deck benches are read from their runs' cells.spice
-COMMAND_SOURCES = {"gray": "model", "agree": "model", "seq": "RTL", "flow": "routed layout"}
+COMMAND_SOURCES = {"gray": "model", "agree": "model", "seq": "RTL", "seq_blocks": "model",
+                   "dacsel": "schematic", "flow": "routed layout"}
 
 SLICE, CORE = "slice", "core"
 GROUPS = [
@@ -29,6 +30,10 @@ GROUPS = [
         (SLICE, "wake", "wake", "from en rising to the first column's far end within 10 mV"),
         (SLICE, "wake_ramp_end", "wake_ramp_end",
          "as wake, with en rising as a 10 us VDDA ramp ends"),
+        (SLICE, "float_step", "float_step",
+         "alternating full-scale codes, far-end step of a column after its switch opens"),
+        (SLICE, "hold_kick", "hold_kick",
+         "held node 2.5 us after the opening, full-scale steps of its buffer, -40 and 105 C"),
     ]),
     ("Gray levels and uniformity", [
         (SLICE, "gray_inl", "gray_inl",
@@ -43,7 +48,7 @@ GROUPS = [
         (SLICE, "uniformity_extremes", "uniformity_extremes",
          "as uniformity, at the slow-cold and fast-hot corners"),
         (SLICE, "model_agreement", "model_agreement",
-         "settled far end of the model against the transistors, eight codes"),
+         "model against the transistors, ten codes reached both ways, one read early"),
     ]),
     ("Supply rejection", [
         (SLICE, "rejection", "rejection",
@@ -80,9 +85,19 @@ GROUPS = [
          "from ref_en rising to both servo ends within 1 mV"),
         (SLICE, "bias_vbn", "bias_vbn", "unit mirror of the vbn line"),
         (SLICE, "bias_vbp", "bias_vbp", "unit mirror of the vbp line"),
+        (SLICE, "loop_op_point", "loop_op_point",
+         "loop bench's operating point against the end of a 150 us power-up"),
+        (SLICE, "psrr_op_point", "psrr_op_point",
+         "psrr bench's operating point, largest move over 2 ms of transient from it"),
+        (SLICE, "psrr_ends_op_point", "psrr_ends_op_point",
+         "as psrr_op_point, codes 0 and 1023, VDDA 4.5 and 5.5 V"),
     ]),
     ("DAC, sample gate and level shifter", [
         (SLICE, "dac_dc", "dac_dc", "DAC alone at DC, seven codes, against its reference pins"),
+        (SLICE, "dac_select", "dac_select",
+         "DAC alone at DC, every code U with L = U mod 16, dac_out against s_L"),
+        (SLICE, "dac_select_ends", "dac_select_ends",
+         "the same codes, VL and VH against taps t_U and t_U+1"),
         (SLICE, "dac_residue", "dac_residue",
          "one slot, residue at the end of the 63 ns window, -40 and 105 C"),
         (SLICE, "sample_pedestal", "sample_pedestal",
@@ -98,6 +113,8 @@ GROUPS = [
         (SLICE, "logic_bench", "logic_bench",
          "self-checking bench around the model, failed checks"),
         (SLICE, "logic_reset", "logic_reset", "sequencer output bits unknown after reset (Icarus)"),
+        (SLICE, "logic_with_block_runs", "logic_with_block_runs",
+         "the same bench around the model with the corner's block runs, failed checks"),
         (SLICE, "logic_setup", "logic_setup",
          "routed sequencer, worst setup slack, slow and fast, 5% derate"),
         (SLICE, "logic_hold", "logic_hold",

@@ -49,6 +49,43 @@ a reset test and an OpenROAD flow on sky130_fd_sc_hd. The datasheet is
 
 ## Results
 
+The buffer was mended and redrawn since the sign-off below (held node after a full-scale
+step, ordered output-switch drivers, separate clamp lines, a redraw with double rings,
+mirrored tracks and shielded inputs), and the benches were extended. The closing CI run of
+this revision, `bash .ci/run` on a clean clone of commit 68e77b2 with an empty HOME, ended
+**SIGNOFF FAIL** on the models configuration (38 of 43 spec items, 5 of 5 planted faults
+caught, 141.7 CPU-minutes of ngspice over 561 runs, 51 minutes of wall time), and make
+stopped before the drawn buffer's configuration. Its figures, extracted buffer unless
+said:
+
+| Row | Limit | Worst (where) | Source | Status |
+|---|---|---|---|---|
+| function | <= 10 mV, tt | 2.50 mV | extracted | met |
+| drive | <= 10 mV | 2.95 mV (ff_hot) | extracted | met |
+| settle (stretch) | <= 1.8 us | 1.125 us (ss_cold) | extracted | met |
+| wake | <= 15 us | 10.44 us (ff_hot) | extracted | met |
+| gray_inl, gray_monotonic, gray_dnl | <= 1, >= 0, <= 0.25 LSB | 0.686 (ff_hot), 0.804 (ss_cold), 0.196 LSB (ss_cold) | model | met |
+| uniformity | within +/- 24 mV | -14.88 / +12.03 mV (tt) | extracted | met |
+| rejection | >= 34 dB | 57.0 dB (ff_hot) | extracted | met |
+| rejection_ends | >= 34 dB | 36.2 dB (ff_hot, 1023, 4.5 V) | extracted | met |
+| sleep, power | <= 3 uA, <= 6 mW | 0.242 uA, 4.78 mW | extracted | met |
+| stability | >= 45 deg | 52.4 deg (ff_hot) | extracted | met |
+| startup | <= 2 us | 1.72 us (ff_hot) | extracted | met |
+| model_agreement | <= 3 mV | 3.352 mV (ss_cold) | model against extracted chain | missed, pending |
+| hold_kick | <= 0.8 mV | 1.731 mV (ss_cold, 105 C) | extracted | missed, pending |
+| float_step | <= 0.5 mV | 1.274 mV (ff_hot) | extracted | missed, pending |
+| hold_droop | <= 0.5 mV | 0.472 mV (ff_hot, 105 C) | extracted | met |
+| wake_ramp_end | <= 15 us | 10.33 us | extracted | met |
+| dac_select, dac_select_ends | <= 0.1, <= 0.5 mV | 0.00008 mV, met | schematic | met |
+| loop_op_point | <= 0.1 mV | 0.004 mV | extracted | met |
+| psrr_op_point, psrr_ends_op_point | <= 0.1 mV | 0.00003 and 0.0003 mV, refused as a lost prefix (as_printed added after the run) | extracted | not judged |
+| logic_bench, logic_reset, logic_with_block_runs, flow rows | 0, 0, 0, slack >= 0 | 0, 0, 0, 6.23 / 0.15 ns | RTL, model, routed | met |
+| core_area (stretch) | reported | 57,379 um2 (164.8 x 348.1 um) | layout | reported |
+
+The slice bench took 368 to 375 s of ngspice time a corner with KLU. The tables below and
+the datasheet's generated tables are from the earlier sign-off and describe the buffer as
+it was then.
+
 Every figure below comes from the closing CI run, `bash .ci/run` on a clean clone of
 commit 974e1a7 with an empty HOME (2026-12-23), whose `signoff run signoff/rinda.toml`
 ran each bench at tt, ss_cold and ff_hot and wrote `build/signoff/rinda/spec/table.md`,
@@ -141,7 +178,7 @@ of the commit before it (0944023, same figures) took 280.6 CPU-minutes and 45 mi
 Two commands, from the project's root:
 
 ```
-make slice     # the main job: the whole slice at the typical corner (16 to 18 minutes alone)
+make slice     # the main job: the whole slice at the typical corner (about 6 to 10 minutes alone)
 make test      # the tests: measurement tests, the sequencer's bench, and signoff run
 ```
 
