@@ -55,8 +55,9 @@ mirrored tracks and shielded inputs), and the benches were extended. The closing
 this revision, `bash .ci/run` on a clean clone of commit 68e77b2 with an empty HOME, ended
 **SIGNOFF FAIL** on the models configuration (38 of 43 spec items, 5 of 5 planted faults
 caught, 141.7 CPU-minutes of ngspice over 561 runs, 51 minutes of wall time), and make
-stopped before the drawn buffer's configuration. Its figures, extracted buffer unless
-said:
+stopped before the drawn buffer's configuration; `signoff run signoff/rinda_buf.toml` on
+commit 4572daa afterwards ended **SIGNOFF PASS** (DRC, LVS, extraction, stability 52.4 deg
+at ff_hot, the layout fault caught). The CI run's figures, extracted buffer unless said:
 
 | Row | Limit | Worst (where) | Source | Status |
 |---|---|---|---|---|
