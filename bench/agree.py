@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.agreement import MeasureError, differences_mv, read_chain, read_model  # noqa: E402
+from measure.agreement import MeasureError, differences_mv, read_chain, read_model, worst_by_kind  # noqa: E402
 
 # Codes of the slots in turn. The eight codes off the model's calibration levels are each
 # reached once from below and once from above, among them the falls 1023 -> 87 and
@@ -167,17 +167,16 @@ def main(argv=None):
     held = [h - d for h, d in zip(read_chain(data, held_at, column=2), read_chain(data, held_at, column=3))]
 
     model = run_model(run_dir, where)
-    diffs, worst = differences_mv(model, chain)
-    settled = [abs(d) for (_, _, after), d in zip(where, diffs) if after == T_READ]
-    early = [abs(d) for (_, _, after), d in zip(where, diffs) if after != T_READ]
+    diffs, _ = differences_mv(model, chain)
+    kinds = ["settled" if after == T_READ else "early" for _, _, after in where]
+    worst = worst_by_kind(diffs, kinds, {"settled": len(SEQUENCE), "early": len(EARLY)})
     for (slot, code, after), c, m, d, h in zip(where, chain, model, diffs, held):
         start = SEQUENCE[slot - 1] if slot else "power-up"
         print(f"slot {slot}, code {code} from {start}, {after * 1e6:.2f} us after closing: "
               f"chain {c:.6f} V (held node {h * 1e3:+.3f} mV from the DAC), model {m:.6f} V, "
               f"difference {d:+.3f} mV")
-    print(f"err_settled_mv = {max(settled):.3f}")
-    print(f"err_early_mv = {max(early):.3f}")
-    print(f"err_mv = {worst:.3f}")
+    print(f"err_mv = {worst['settled']:.3f}")
+    print(f"err_early_mv = {worst['early']:.3f}")
     return 0
 
 

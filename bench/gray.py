@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Gray-level linearity of the slice's model at one corner and sample (bench gray)."""
+"""Gray-level linearity of the slice's model at one corner and sample (benches gray and
+gray_short; --short takes the DAC's operating points at seven codes U only)."""
+import argparse
 import os
 import subprocess
 import sys
@@ -12,7 +14,12 @@ def step(what, argv, **kw):
         sys.exit(1)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--short", action="store_true",
+                        help="the DAC block run at seven codes U, its end offsets linear between them")
+    args = parser.parse_args(argv)
+
     workdir = os.environ.get("SIGNOFF_DIR")
     if not workdir:
         print("gray: error: SIGNOFF_DIR not set", file=sys.stderr)
@@ -24,7 +31,10 @@ def main():
         if os.path.exists(stale):
             os.remove(stale)
 
-    step("model_params.py", [sys.executable, "bench/model_params.py", "--out", params])
+    block_runs = [sys.executable, "bench/model_params.py", "--out", params]
+    if args.short:
+        block_runs.append("--short-dac")
+    step("model_params.py", block_runs)
     step("iverilog", ["iverilog", "-g2012", "-o", sweep, "rtl/rinda_model.sv", "tb/gray_sweep.sv"])
     step("the model's sweep", ["vvp", "-n", sweep, f"+rinda_params={params}", f"+transfer={transfer}"],
          stdout=sys.stderr)

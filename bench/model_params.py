@@ -9,8 +9,10 @@ in ngspice and writes the parameter file that the model reads through
 line, and prints nothing to stdout, so its caller's figures stay its own.
 
   python3 bench/model_params.py                 DAC and sample gate
-  python3 bench/model_params.py --buffer        also the buffer's settled transfer and the
-                                                column's dynamics
+  python3 bench/model_params.py --buffer        also the buffer's settled transfer, its
+                                                output switch and the column's dynamics
+  python3 bench/model_params.py --short-dac     the DAC at seven codes U, end offsets linear
+                                                between them
   python3 bench/model_params.py --out FILE      parameter file (default SIGNOFF_DIR/params.txt)
 """
 import argparse
@@ -27,6 +29,9 @@ VREFH = 4.2
 # selector and each line of the 4-bit one is driven
 END_CODES = list(range(64))
 END_TAPS = [u % 16 for u in END_CODES]
+
+# the short DAC run: the segment ends and both string ends, linear between
+SHORT_END_CODES = [0, 15, 16, 32, 47, 48, 63]
 
 # held-voltage levels of the pedestal run, codes 0 256 512 768 1023
 PEDESTAL_LEVELS = [0.3, 1.275, 2.25, 3.225, 4.196]
@@ -49,7 +54,19 @@ DYNAMICS_SAMPLE = 75e-9
 DYNAMICS_CLOSED = 50.5 * 50e-9
 DYNAMICS_HELD = 2.5e-6          # held node and settled far end read this long after closing
 DYNAMICS_AFTER_OPEN = 3.5 * 50e-9   # floating far end read this long after out_a opens
-FIT_FAR, FIT_NEAR = 30e-3, 3e-3     # error levels between which the tail's tau is taken
+
+# slew of the buffer output between these levels on the full-scale rise and fall, each
+# interval's rate placed at its middle
+SLEW_LEVELS = [round(0.6 + 0.3 * k, 6) for k in range(12)]
+
+# output switch and buffer bandwidth: at every buffer level a DC current is drawn from
+# out_a and then returned, and the input then steps up by a small step
+SWITCH_START = 2e-6
+SWITCH_SLOT = 1.5e-6
+SWITCH_HALF = 0.6e-6
+SWITCH_CURRENT = 100e-6
+SMALL_STEP = 10e-3
+
 
 SPICEINIT = """set ngbehavior=hsa
 set num_threads=1
@@ -80,7 +97,7 @@ def deck_head(title, env):
     return [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
 
 
-def dac_deck(env):
+def dac_deck(env, codes=END_CODES):
     taps = " ".join(f"v(xd.xcore.t{k})" for k in range(1, 65))
     subs = " ".join(f"v(xd.xcore.s{k})" for k in range(1, 16))
     lines = deck_head("RINDA DAC block run: main taps, sub-string ratios and end offsets", env)
@@ -95,7 +112,8 @@ def dac_deck(env):
     lines.append(".option klu noopiter")
     lines.append(".control")
     lines.append("let vv = @vdda[dc]")
-    for u, tap in zip(END_CODES, END_TAPS):
+    for u in codes:
+        tap = u % 16
         code = 16 * u + tap
         lines.append(f"* U = {u}, L = {tap}")
         for b in range(10):
@@ -173,6 +191,39 @@ def buffer_deck(env):
     return "\n".join(lines) + "\n"
 
 
+def switch_deck(env):
+    levels = buffer_levels()
+    pwl_in = [f"0 {levels[0]}"]
+    pwl_i = [f"0 {SWITCH_CURRENT}"]
+    for k, v in enumerate(levels):
+        t = SWITCH_START + k * SWITCH_SLOT
+        if k:
+            pwl_in += [f"{t:.4e} {levels[k - 1] + SMALL_STEP}", f"{t + 10e-9:.4e} {v}"]
+            pwl_i += [f"{t:.4e} {-SWITCH_CURRENT}", f"{t + 10e-9:.4e} {SWITCH_CURRENT}"]
+        half, step = t + SWITCH_HALF, t + 2 * SWITCH_HALF
+        pwl_i += [f"{half:.4e} {SWITCH_CURRENT}", f"{half + 10e-9:.4e} {-SWITCH_CURRENT}"]
+        pwl_in += [f"{step:.4e} {v}", f"{step + 0.1e-9:.4e} {v + SMALL_STEP}"]
+    stop = SWITCH_START + len(levels) * SWITCH_SLOT
+    lines = deck_head("RINDA output switch block run: out_a's resistance and the buffer's small-step response", env)
+    lines.append(f".include {env['ROOT']}/bench/panel.spice")
+    lines += ["Vdda vdda 0 {vdd}", "Vrh vrhs 0 4.2", "Rrh vrhs vrefh 2",
+              "Ven ens 0 pwl(0 0 10n 0 11n {vdd})", "Renb ens en 1k",
+              "Venb enbs 0 pwl(0 {vdd} 10n {vdd} 11n 0)", "Renbb enbs enb 1k",
+              "Xb en enb vdda 0 vbn vbp rinda_bias",
+              "Vin vins 0 pwl(" + " ".join(pwl_in) + ")", "Rin vins inp 1k",
+              "* out_a closed into its column and a current source, out_b open into its own"]
+    for name, level in [("sa", "{vdd}"), ("sab", "0"), ("sb", "0"), ("sbb", "{vdd}")]:
+        lines += [f"V{name} {name}s 0 {level}", f"R{name} {name}s {name} 1k"]
+    lines += ["Xbuf inp vo vo sa sab sb sbb en enb vbn vbp vdda 0 cola colb rinda_buf",
+              "Isw cola 0 pwl(" + " ".join(pwl_i) + ")",
+              "Xpa cola fara panel", "Xpb colb farb panel",
+              ".option klu reltol=1e-4",
+              ".control", "save inp vo cola", f"tran 2n {stop:.4e}",
+              "wrdata switch.dat v(inp) v(vo) v(cola)",
+              "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def dynamics_deck(env):
     levels = DYNAMICS_LEVELS
     stop = DYNAMICS_START + len(levels) * DYNAMICS_SLOT
@@ -218,53 +269,83 @@ def dynamics_deck(env):
               # the held node moves by tenths of a millivolt after the gate opens, which the
               # default reltol does not resolve (as in the pedestal run)
               ".option klu reltol=1e-4",
-              ".control", "save din hold1 fara outa", f"tran 2n {stop:.5e}",
-              "wrdata dynamics.dat v(din) v(hold1) v(fara) v(outa)",
+              ".control", "save din hold1 fara outa vo", f"tran 2n {stop:.5e}",
+              "wrdata dynamics.dat v(din) v(hold1) v(fara) v(outa) v(vo)",
               "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def last_exit(time, err, t0, t1, level):
-    """Time after t0 at which |err| last exceeds level before t1 (interpolated), or None
-    when it never does; ParamError when |err| is above level at t1."""
-    if abs(interp(t1, time, err)) > level:
-        raise ParamError(f"error {interp(t1, time, err)*1e3:.2f} mV at {t1:.4e} s, above {level*1e3:.1f} mV")
-    last = None
+def slew_table(time, vo, tc, rising):
+    """(level, V/s) of the buffer output between SLEW_LEVELS on a full-scale step."""
+    levels = SLEW_LEVELS if rising else SLEW_LEVELS[::-1]
+    crossed = []
+    i = next(n for n, t in enumerate(time) if t >= tc)
+    for level in levels:
+        while i < len(time) and time[i] < tc + DYNAMICS_HELD and (vo[i] < level if rising else vo[i] > level):
+            i += 1
+        if i >= len(time) or time[i] >= tc + DYNAMICS_HELD or i == 0:
+            raise ParamError(f"buffer output never crosses {level} V after {tc:.4e} s")
+        t0, t1, v0, v1 = time[i - 1], time[i], vo[i - 1], vo[i]
+        crossed.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0) if v1 != v0 else t1)
+    table = []
+    for (a, b), (ta, tb) in zip(zip(levels, levels[1:]), zip(crossed, crossed[1:])):
+        if not tb > ta:
+            raise ParamError(f"buffer output crosses {b} V no later than {a} V")
+        table.append((0.5 * (a + b), abs(b - a) / (tb - ta)))
+    return sorted(table)
+
+
+def crossing(time, v, t0, t1, level):
+    """First time in (t0, t1) at which v reaches level from below, interpolated."""
     for i in range(1, len(time)):
         if time[i] <= t0 or time[i - 1] >= t1:
             continue
-        if abs(err[i - 1]) > level >= abs(err[i]):
-            a, b = abs(err[i - 1]) - level, abs(err[i]) - level
-            last = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b) - t0
-    return last
+        if v[i - 1] < level <= v[i]:
+            return time[i - 1] + (time[i] - time[i - 1]) * (level - v[i - 1]) / (v[i] - v[i - 1])
+    raise ParamError(f"no crossing of {level:.5f} V between {t0:.4e} and {t1:.4e} s")
 
 
-def slew_for(e0, tau, t_far, e_far):
-    """Slew rate with which a step of e0, slewing until its error is slew * tau and then
-    settling with tau, reaches e_far after t_far; e0 / tau (no slewing) when even that is
-    too slow."""
-    def reach(sr):
-        return (e0 - sr * tau) / sr + tau * math.log(sr * tau / e_far)
-    lo, hi = e_far / tau * 1.000001, e0 / tau
-    if reach(hi) >= t_far:
-        return hi
-    for _ in range(100):
-        mid = math.sqrt(lo * hi)
-        if reach(mid) > t_far:
-            lo = mid
-        else:
-            hi = mid
-    return math.sqrt(lo * hi)
+def switch_params(workdir):
+    """(level, ohm) of out_a, the change of vo - out_a between the current drawn and
+    returned over twice the current; and the buffer's time constant, the mean over the
+    levels of (t90 - t10) / ln 9 of vo after the small step."""
+    cols = read_table(os.path.join(workdir, "switch.dat"), ["time", "v(inp)", "v(vo)", "v(cola)"])
+    time, vin, vo, col = cols["time"], cols["v(inp)"], cols["v(vo)"], cols["v(cola)"]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise ParamError("switch.dat: time is not monotonic")
+    table, taus = [], []
+    for k, level in enumerate(buffer_levels()):
+        t = SWITCH_START + k * SWITCH_SLOT
+        drawn, returned = t + SWITCH_HALF - 10e-9, t + 2 * SWITCH_HALF - 10e-9
+        stepped, end = t + 2 * SWITCH_HALF, t + SWITCH_SLOT - 10e-9
+        if not (time[0] <= t and end <= time[-1]):
+            raise ParamError(f"switch.dat does not cover level {k}")
+        for at in (drawn, returned):
+            if abs(interp(at, time, vin) - level) > 0.001 or abs(interp(at, time, vo) - level) > 0.1:
+                raise ParamError(f"switch level {k}: input or buffer output not at {level} V")
+        drop = [interp(at, time, vo) - interp(at, time, col) for at in (drawn, returned)]
+        r = (drop[0] - drop[1]) / (2 * SWITCH_CURRENT)
+        if not 10.0 < r < 5000.0:
+            raise ParamError(f"switch level {k}: {r:.1f} ohm")
+        table.append((level, r))
+        v0, v1 = interp(returned, time, vo), interp(end, time, vo)
+        if abs(v1 - v0 - SMALL_STEP) > 0.2 * SMALL_STEP:
+            raise ParamError(f"switch level {k}: buffer output moved {(v1 - v0)*1e3:.2f} mV on a {SMALL_STEP*1e3:.0f} mV step")
+        t10 = crossing(time, vo, stepped, end, v0 + 0.1 * (v1 - v0))
+        t90 = crossing(time, vo, stepped, end, v0 + 0.9 * (v1 - v0))
+        taus.append((t90 - t10) / math.log(9))
+    return table, sum(taus) / len(taus)
 
 
 def dynamics_params(workdir, pedestal):
-    cols = read_table(os.path.join(workdir, "dynamics.dat"), ["time", "v(din)", "v(hold1)", "v(fara)", "v(outa)"])
-    time, din, hold, far, outa = (cols[k] for k in ("time", "v(din)", "v(hold1)", "v(fara)", "v(outa)"))
+    names = ["time", "v(din)", "v(hold1)", "v(fara)", "v(outa)", "v(vo)"]
+    cols = read_table(os.path.join(workdir, "dynamics.dat"), names)
+    time, din, hold, far, outa, vo = (cols[k] for k in names)
     if any(b < a for a, b in zip(time, time[1:])):
         raise ParamError("dynamics.dat: time is not monotonic")
     ped_in = [v for v, _ in pedestal]
     ped = [p for _, p in pedestal]
-    kicks, opens, fits = [], [], {}
+    kicks, opens, full = [], [], {}
     for k in range(1, len(DYNAMICS_LEVELS)):
         prev, level = DYNAMICS_LEVELS[k - 1], DYNAMICS_LEVELS[k]
         tc = DYNAMICS_START + k * DYNAMICS_SLOT
@@ -288,23 +369,16 @@ def dynamics_params(workdir, pedestal):
         before = interp(t_open - 1e-9, time, far)
         opens.append((level, interp(t_open + DYNAMICS_AFTER_OPEN, time, far) - before))
         if abs(level - prev) > 3.0:
-            final = settled
-            err = [f - final for f in far]
-            e0 = abs(interp(tc, time, far) - final)
-            t_far = last_exit(time, err, tc, tc + DYNAMICS_HELD, FIT_FAR)
-            t_near = last_exit(time, err, tc, tc + DYNAMICS_HELD, FIT_NEAR)
-            if t_far is None or t_near is None or t_near <= t_far:
-                raise ParamError(f"dynamics slot {k}: no settling tail between {FIT_FAR*1e3:.0f} and {FIT_NEAR*1e3:.0f} mV")
-            tau = (t_near - t_far) / math.log(FIT_FAR / FIT_NEAR)
-            fits["rise" if level > prev else "fall"] = (slew_for(e0, tau, t_far, FIT_FAR), tau)
-    if sorted(fits) != ["fall", "rise"]:
+            full["rise" if level > prev else "fall"] = tc
+    if sorted(full) != ["fall", "rise"]:
         raise ParamError("dynamics: a full-scale rise and fall are both needed")
+    slew = {edge: slew_table(time, vo, full[edge], edge == "rise") for edge in ("rise", "fall")}
     # the opening step at each level, averaged over the slots that end there
     steps = []
     for level in sorted(set(DYNAMICS_LEVELS)):
         here = [step for lv, step in opens if lv == level]
         steps.append((level, sum(here) / len(here)))
-    return {"kick": kicks, "open_step": steps, "fit": fits}
+    return {"kick": kicks, "open_step": steps, "slew": slew}
 
 
 def run_deck(workdir, name, text):
@@ -386,11 +460,14 @@ def selector_errors(workdir):
     return out
 
 
-def dac_params(workdir):
+def dac_params(workdir, codes=END_CODES):
     taps = None
     ratios = None
     ends = {}
-    for u, tap in zip(END_CODES, END_TAPS):
+    if codes[0] != 0 or codes[-1] != 63:
+        raise ParamError("the DAC run must include codes U = 0 and 63")
+    for u in codes:
+        tap = u % 16
         t, s, dac_out = dac_operating_point(workdir, u)
         vl, vh = s[0], s[16]
         # the model takes dac_out as s_L, since the 4-bit selector carries no DC current
@@ -465,11 +542,11 @@ def interp(x, xs, ys):
     return ys[-1]
 
 
-def write_params(path, env, taps, ratios, ends, pedestal, buffer, dynamics=None):
+def write_params(path, env, taps, ratios, ends, pedestal, buffer, dynamics=None, switch=None):
     lines = [f"# {env.get('SIGNOFF_CORNER', '?')} seed {env.get('SIGNOFF_SEED') or 'none'}"]
     lines += [f"tap {k} {v:.10e}" for k, v in enumerate(taps)]
     lines += [f"ratio {k} {r:.10e}" for k, r in enumerate(ratios)]
-    for u in END_CODES:
+    for u in sorted(ends):
         lines.append(f"end_low {u} {ends[u][0]:.10e}")
         lines.append(f"end_high {u} {ends[u][1]:.10e}")
     for k, (v, p) in enumerate(pedestal):
@@ -478,11 +555,17 @@ def write_params(path, env, taps, ratios, ends, pedestal, buffer, dynamics=None)
     for k, (vi, vo) in enumerate(buffer or []):
         lines.append(f"buffer_in {k} {vi:.10e}")
         lines.append(f"buffer_out {k} {vo:.10e}")
+    if switch:
+        table, tau = switch
+        for k, (level, r) in enumerate(table):
+            lines.append(f"switch_in {k} {level:.10e}")
+            lines.append(f"switch_r {k} {r:.10e}")
+        lines.append(f"buffer_tau {tau:.10e}")
     if dynamics:
         for edge in ("rise", "fall"):
-            slew, tau = dynamics["fit"][edge]
-            lines.append(f"column_slew_{edge} {slew:.10e}")
-            lines.append(f"column_tau_{edge} {tau:.10e}")
+            for k, (level, rate) in enumerate(dynamics["slew"][edge]):
+                lines.append(f"slew_{edge}_in {k} {level:.10e}")
+                lines.append(f"slew_{edge} {k} {rate:.10e}")
         for k, (prev, level, kick) in enumerate(dynamics["kick"]):
             lines.append(f"kick_from {k} {prev:.10e}")
             lines.append(f"kick_to {k} {level:.10e}")
@@ -498,9 +581,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0],
                                  formatter_class=argparse.RawDescriptionHelpFormatter,
                                  epilog=__doc__.split("\n\n", 1)[1])
-    ap.add_argument("--buffer", action="store_true", help="also run the buffer's settled transfer")
+    ap.add_argument("--buffer", action="store_true", help="also run the buffer, its output switch and the column dynamics")
     ap.add_argument("--out", help="parameter file (default SIGNOFF_DIR/params.txt)")
+    ap.add_argument("--short-dac", action="store_true",
+                    help=f"DAC operating points at codes U = {', '.join(map(str, SHORT_END_CODES))} only")
     a = ap.parse_args(argv)
+    codes = SHORT_END_CODES if a.short_dac else END_CODES
 
     env = dict(os.environ)
     missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(k)]
@@ -515,17 +601,19 @@ def main(argv=None):
     try:
         with open(os.path.join(workdir, ".spiceinit"), "w") as f:
             f.write(SPICEINIT)
-        seconds = {"dac": run_deck(workdir, "dac", dac_deck(env))}
-        taps, ratios, ends = dac_params(workdir)
+        seconds = {"dac": run_deck(workdir, "dac", dac_deck(env, codes))}
+        taps, ratios, ends = dac_params(workdir, codes)
         seconds["pedestal"] = run_deck(workdir, "pedestal", pedestal_deck(env))
         pedestal = pedestal_params(workdir)
-        buffer = dynamics = None
+        buffer = dynamics = switch = None
         if a.buffer:
             seconds["buffer"] = run_deck(workdir, "buffer", buffer_deck(env))
             buffer = buffer_params(workdir)
+            seconds["switch"] = run_deck(workdir, "switch", switch_deck(env))
+            switch = switch_params(workdir)
             seconds["dynamics"] = run_deck(workdir, "dynamics", dynamics_deck(env))
             dynamics = dynamics_params(workdir, pedestal)
-        write_params(out, env, taps, ratios, ends, pedestal, buffer, dynamics)
+        write_params(out, env, taps, ratios, ends, pedestal, buffer, dynamics, switch)
     except (ParamError, OSError) as e:
         print(f"model_params: error: {e}", file=sys.stderr)
         return 1

@@ -3,9 +3,9 @@ Real-number model
 
 ``rtl/rinda_model.sv`` models the slice from the DAC's bit lines to the far end of each
 column with the slice's own ports (the sequencer's outputs in, ``hold`` and ``col`` out).
-Every figure in it but the two start-up times comes from a parameter file that
-``bench/model_params.py`` writes from block runs at one corner and mismatch sample. Without the plusarg
-``+rinda_params=PATH`` the model is the ideal slice: 65 equal taps from 0.3 V to 4.2 V,
+Every figure in it but the two start-up times and the panel's column comes from a
+parameter file that ``bench/model_params.py`` writes from block runs at one corner and
+mismatch sample. Without the plusarg ``+rinda_params=PATH`` the model is the ideal slice: 65 equal taps from 0.3 V to 4.2 V,
 sub-string ratios k/16, no end offset, pedestal, kick, buffer error or mismatch, and
 columns that take their buffer's value at once.
 
@@ -41,17 +41,51 @@ it is linear in V_dac between the levels. A buffer's output is its settled trans
 B(V_hold), linear between 14 measured input levels, so the offset change where the input
 pairs hand over is kept; beyond them the offset is held.
 
-A column approaches B(V_hold) while its switch is closed and ``buf_en`` is high, updated
-every 5 ns by the first-order step with the time constant of the step's direction, and the
-change of one update is limited to the slew rate times 5 ns:
+Each buffer has one output V_o, shared by its two columns, of which it drives one at a
+time. While ``buf_en`` is high it approaches B(V_hold), updated every h = 5 ns by the
+exact first-order step of the buffer's time constant tau_b, with the change of one step
+limited by the slew rate at its level:
 
 .. math::
 
-   \Delta V = \mathrm{clamp}\left((B - V)(1 - e^{-5\,\mathrm{ns}/\tau}),\ -S_{fall}\,5\,\mathrm{ns},\ S_{rise}\,5\,\mathrm{ns}\right)
+   \Delta V_o = \mathrm{clamp}\left((B - V_o)(1 - e^{-h/\tau_b}),\ -S_{fall}(V_o)\,h,\ S_{rise}(V_o)\,h\right)
 
-When out_a opens, its column steps by the opening step o(V), linear between the measured
-levels and flat beyond them, and then keeps its value. The opening of out_b has no step in
-the model, since it has no block run. A column whose switch is open keeps its value.
+S_rise and S_fall are linear between their measured levels and flat beyond them.
+
+A column is the panel's ladder of ``bench/panel.spice``: ten sections of R = 650 ohm in
+series and C = 3.5 pF to ground at the section's far side, so that the last capacitor is
+the far end (``col``). With node voltages x_1 to x_10 from the near end, a closed switch of
+resistance R_s in series with the first section, and the buffer output u as input,
+
+.. math::
+
+   C\,\dot x_1 &= \frac{u - x_1}{R_s + R} - \frac{x_1 - x_2}{R} \\
+   C\,\dot x_i &= \frac{x_{i-1} - x_i}{R} - \frac{x_i - x_{i+1}}{R}, \qquad i = 2 \ldots 9 \\
+   C\,\dot x_{10} &= \frac{x_9 - x_{10}}{R}
+
+or dx/dt = A x + B u. An open switch removes the first term and leaves B = 0, and the
+column's charge keeps spreading along it. The model steps the ladder exactly for an input
+held over the step:
+
+.. math::
+
+   x[n+1] = A_d\,x[n] + B_d\,u[n], \qquad A_d = e^{Ah}, \qquad B_d = A^{-1}(A_d - I)\,B
+
+A_d and B_d are read from one exponential, exp([[A, B], [0, 0]] h) = [[A_d, B_d], [0, 1]],
+which needs no inverse of A (singular while the switch is open). It is taken by scaling
+and squaring of a 12-term Taylor series when the parameter file is read, once for the open
+switch and once for each level of the switch table. The input u[n] is the buffer output's
+mean over the step, (V_o[n] + V_o[n+1]) / 2, so that holding it adds no half-step delay.
+R_s is linear in u between the measured levels and flat beyond them: the step is taken
+with the matrices of the two levels around u and the two results are weighted. A column
+whose nodes (and input, while closed) lie within 1 pV of each other is not stepped, so
+that rounding never moves a settled column. Columns are stepped only while ``buf_en`` is
+high, and a column is closed when its switch line is high.
+
+When out_a opens, every node of its column moves by the opening step o(V) at the far
+end's level, linear between the measured levels and flat beyond them, so the far end reads
+the step at once and keeps it as the charge spreads. The opening of out_b has no step in
+the model, since it has no block run.
 
 Samples count only once the slice is awake: ``bias_en`` high for the bias start-up time
 t_b, and then ``ref_en`` high for the servo start-up time t_s, counted from ref_en rising
@@ -69,9 +103,12 @@ function               value
 ``held_of_code``       V_hold after a sample of a code on a buffer already there
 ``far_of_code``        B(V_hold) of ``held_of_code``: settled far end
 ``settle_bound``       largest \|column - ``far_of_code``\| at an opening after a
-                       given closed time: the rest of a full-scale step, the
-                       kick's spread over previous levels (0 V included) and the
-                       largest opening step
+                       given closed time: the rest of a full-scale step of the
+                       model's own buffer and ladder, the kick's spread over
+                       previous levels (0 V included) and the largest opening
+                       step
+``column_mean``        mean of a column's nodes, which an open switch keeps
+                       (``col`` in the ideal slice)
 ``ready_time_ns``      time from which samples count (1e30 while an enable is low)
 =====================  ==========================================================
 
@@ -88,34 +125,38 @@ name, a gap in a table, a value that is not a number, or a missing tap or ratio 
 simulation with ``$fatal``. Taps and ratios need not rise, so that a DAC that is not
 monotonic reaches the gray rows as a figure.
 
-The buffer's part (buffer table, the four column figures, kick and opening-step tables)
+The buffer's part (buffer, slew, switch, kick and opening-step tables and ``buffer_tau``)
 is all or nothing: a file with part of it stops the simulation. A file with none of it
 serves the DAC path alone (the gray bench), and a column driven under it stops the
-simulation, so that no run can fall back on a made-up time constant.
+simulation, so that no run can fall back on a made-up time constant. Slew rates and
+``buffer_tau`` must be positive and switch resistances must not be negative.
 
-==============  =======  ===========================================================
-name            index    meaning
-==============  =======  ===========================================================
-``tap``         0..64    main-string tap, VREFL pin to the top of the string
-``ratio``       0..16    (s_k - VL) / (VH - VL) of the sub-string's taps
-``end_low``     U        e_L(U); the given codes must include 0 and 63
-``end_high``    U        e_H(U)
-``pedestal_in`` k        held-voltage level of pedestal point k, rising
-``pedestal``    k        held node less the input at that level
-``buffer_in``   k        buffer input of DC point k, rising
-``buffer_out``  k        far end of column 1 at that input
-``column_slew_rise``     S_rise, V/s
-``column_slew_fall``     S_fall, V/s
-``column_tau_rise``      tau of a rising column, s
-``column_tau_fall``      tau of a falling column, s
-``kick_from``   k        V_from of kick point k
-``kick_to``     k        new level of kick point k
-``kick``        k        held node less the input and its pedestal, 2.5 us after closing
-``open_step_in`` k       column level of opening-step point k, rising
-``open_step``   k        far-end step when out_a opens at that level
-``bias_start``           t_b, s (optional)
-``servo_start``          t_s, s (optional)
-==============  =======  ===========================================================
+================  =======  =================================================================
+name              index    meaning
+================  =======  =================================================================
+``tap``           0..64    main-string tap, VREFL pin to the top of the string
+``ratio``         0..16    (s_k - VL) / (VH - VL) of the sub-string's taps
+``end_low``       U        e_L(U); the given codes must include 0 and 63
+``end_high``      U        e_H(U)
+``pedestal_in``   k        held-voltage level of pedestal point k, rising
+``pedestal``      k        held node less the input at that level
+``buffer_in``     k        buffer input of DC point k, rising
+``buffer_out``    k        far end of column 1 at that input
+``slew_rise_in``  k        buffer output level of rising slew point k, rising
+``slew_rise``     k        S_rise at that level, V/s
+``slew_fall_in``  k        buffer output level of falling slew point k, rising
+``slew_fall``     k        S_fall at that level, V/s
+``buffer_tau``             tau_b, s
+``switch_in``     k        buffer output level of switch point k, rising (32 points at most)
+``switch_r``      k        R_s of out_a at that level, ohm
+``kick_from``     k        V_from of kick point k
+``kick_to``       k        new level of kick point k
+``kick``          k        held node less the input and its pedestal, 2.5 us after closing
+``open_step_in``  k        column level of opening-step point k, rising
+``open_step``     k        far-end step when out_a opens at that level
+``bias_start``             t_b, s (optional)
+``servo_start``            t_s, s (optional)
+================  =======  =================================================================
 
 Block runs
 ----------
@@ -138,8 +179,12 @@ pedestal  rinda_sh through its own rinda_ls and output cell,      pedestal at 0.
 buffer    the netlist's rinda_buf (extracted where drawn) with    settled far end at
           out_a closed into its column ladder, a transient        0.3 to 4.2 V in
           staircase of its input, 2 us a level (``--buffer``)     0.3 V steps
-dynamics  the pedestal run's gate, rinda_ls and output cells,     S and tau of each
-          its held node on a rinda_buf whose out_a, through its   direction, kick,
+switch    the same buffer with out_a closed into its column and   R_s at 0.3 to
+          a current source, 1.5 us a level: 100 uA drawn from     4.2 V in 0.3 V
+          out_a for 0.6 us and returned for 0.6 us, then a        steps, tau_b
+          10 mV step of the input (``--buffer``)
+dynamics  the pedestal run's gate, rinda_ls and output cells,     S_rise and S_fall
+          its held node on a rinda_buf whose out_a, through its   tables, kick,
           own rinda_ls, closes with samp for 50.5 T of each       opening step
           55 T slot into the column ladder; one level a slot
           (``--buffer``)
@@ -160,10 +205,14 @@ slot. The input changes as samp closes, as the code does in the sequencer. In ea
 - the kick is the held node less the input and the pedestal run's pedestal, 2.5 us after
   closing;
 - the opening step is the far end 3.5 T after out_a opens less the far end 1 ns before;
-- on the full-scale rise and fall, tau comes from the time between the far end's last
-  exits of 30 mV and 3 mV about its value at 2.5 us (tau = dt / ln 10), and S is the slew
-  rate with which the clamped first-order column reaches 30 mV at the same time as the
-  run. The model then meets the run at 30 mV and follows its tail.
+- on the full-scale rise and fall, the buffer output's crossings of 0.6, 0.9 ... 3.9 V
+  give the slew rate of each 0.3 V interval, placed at its middle (0.75 to 3.75 V).
+
+In the switch deck R_s is the change of vo less out_a between the current drawn and
+returned, each read 10 ns before its half ends, over 200 uA. The current flows in the
+triode switch alone, since the loop holds vo, and the column carries no DC current. tau_b
+is (t90 - t10) / ln 9 of vo after the 10 mV step, where the buffer is linear, averaged
+over the 14 levels.
 
 Checks of the model against the transistors, made once with decks run by hand on the
 schematic:
@@ -177,24 +226,26 @@ The end offsets were taken at seven codes U and linear between them until the ag
 review, within 0.096 mV of a sweep of all 64 codes (tt, seed 1). The sweep now is the
 block run, which adds about 9 s of ngspice time to each run of the script.
 
-Column figures from the block runs inside ``signoff sim CONFIG agree --corner C`` (the
-schematic rinda_buf with separate clamp lines, two sink units on each follower and ordered
-switch drivers; no mismatch):
+Column figures from the block runs inside ``signoff sim build/scratch/ladder.toml agree
+--corner C`` and ``signoff sim build/scratch/ladder.toml seq_blocks --corner C`` (which
+wrote the same parameter file at each corner), where the configuration includes
+signoff/rinda.toml, so rinda_buf is the extracted layout of build/gds/rinda_buf.gds; no
+mismatch. Slew rates are given at 0.75, 2.25 and 3.75 V:
 
-=======  ===========  ===========  ==========  ==========  ==================  ======================
-corner   S_rise V/us  S_fall V/us  tau_rise    tau_fall    kicks               opening step
-                                                                               0.3 / 2.25 / 4.196 V
-=======  ===========  ===========  ==========  ==========  ==================  ======================
-tt       6.44         5.02         98.7 ns     98.8 ns     -0.16 to +0.21 mV   +0.31 / -0.01 / -0.14 mV
-ss_cold  6.20         4.57         98.4 ns     100.3 ns    -0.13 to +0.09 mV   +0.25 / -0.12 / -0.14 mV
-ff_hot   6.60         5.28         98.7 ns     98.3 ns     -0.42 to +0.03 mV   +0.38 / +0.20 / -0.10 mV
-=======  ===========  ===========  ==========  ==========  ==================  ======================
+=======  ====================  ==================  =======  ==============  =================  ========================
+corner   S_rise V/us           S_fall V/us         tau_b    R_s             kicks              opening step
+                                                                                               0.3 / 2.25 / 4.196 V
+=======  ====================  ==================  =======  ==============  =================  ========================
+tt       10.25 / 9.94 / 5.64   6.22 / 6.28 / 6.12  11.7 ns  90 to 171 ohm   -0.36 to +0.16 mV  +0.47 / +0.01 / -0.42 mV
+ss_cold  9.83 / 8.99 / 5.19    5.49 / 5.55 / 5.49  11.2 ns  79 to 172 ohm   -0.37 to +0.24 mV  +0.40 / -0.13 / -0.37 mV
+ff_hot   10.64 / 11.00 / 6.03  6.66 / 6.76 / 6.49  12.2 ns  103 to 174 ohm  -0.87 to -0.08 mV  +0.57 / +0.23 / -0.41 mV
+=======  ====================  ==================  =======  ==============  =================  ========================
 
-With the buffer before that change the slew rates and taus were within 3% of these, the
-kick of the full-scale rise was -1.41, -0.86 and -2.48 mV at tt, ss_cold and ff_hot, and
-the opening step was -0.30 to -0.38 mV at both ends. The script takes 55 to 70 s of
-ngspice time with ``--buffer`` at tt and ss_cold (DAC 22 to 33 s, pedestal 3 to 4 s, buffer
-2 s, dynamics 28 to 32 s), on a machine shared with other runs.
+The rise slows above about 3 V to about half its rate at mid-range, so the slew is a
+table and not one figure. R_s is lowest at the
+bottom of the range and peaks at 3.0 to 4.2 V, depending on the corner. The script takes
+121 to 131 s of ngspice time with ``--buffer`` (DAC 37 to 49 s, pedestal 5 to 6 s, buffer
+6 to 8 s, switch 11 to 13 s, dynamics 54 to 63 s), on a machine shared with other runs.
 
 Gray bench
 ----------
@@ -250,11 +301,22 @@ sub-string's taps s6 and s7. Under it the model's ratios fall from L = 6 to L = 
 tt with three samples min_step_lsb is -1.02 to -0.99 LSB (gray_monotonic fails), inl_lsb
 1.25 to 1.42 and dnl_lsb 1.99 to 2.02.
 
+A fault reruns its row at every corner, one run at a time, so a fault aimed at the
+30-sample gray rows cost 90 block runs (2218 s of the closing CI run of 68e77b2). The
+fault is aimed at a short bench instead. ``gray_short`` runs the same script with
+``--short``: no mismatch, and the DAC's operating points at codes U = 0, 15, 16, 32, 47, 48
+and 63 only, the end offsets linear between them, which is how the model was built before
+the 64-code sweep (within 0.096 mV of it). Its row gray_monotonic_nominal holds the
+smallest step at 0 LSB or more at every corner. ``signoff sim signoff/rinda.toml gray_short
+--corner tt`` took 11 s (min_step_lsb 0.948 LSB, inl_lsb 0.152 LSB), and the same command in
+a copy with the fault's patch applied read min_step_lsb -1.004 LSB.
+
 Agreement bench
 ---------------
 
-``bench/agree.py`` is the command bench ``agree`` (row model_agreement, 3 mV). It runs a
-transistor chain and the model through the same 20 slots and compares column 1's far end.
+``bench/agree.py`` is the command bench ``agree`` (rows model_agreement and
+model_agreement_early, 3 mV each). It runs a transistor chain and the model through the
+same 20 slots and compares column 1's far end.
 
 The chain (``bench/agree_chain.sp``) holds one rinda_dac, four rinda_sh (three open, as the
 DAC's load), one rinda_buf with both its column ladders, the bias and the 16 shifters, each
@@ -273,29 +335,39 @@ and 1023 to 87.
 
 The model side runs ``model_params.py --buffer`` at the corner, then ``tb/agree_codes.sv``
 with the same slots from a points file that agree.py writes, and reads ``col[1]`` at the same
-times. agree.py prints each point's chain, model and difference as text, and the figures
-``err_settled_mv`` (points 3.5 T after opening), ``err_early_mv`` (the two early points)
-and ``err_mv`` (all 22). measure/agreement.py fails on a non-finite value in either file or
-list, on a repeated, missing or extra point, and on a point whose code is not the bench's.
+times. agree.py prints each point's chain, model and difference as text, and two figures:
 
-Results, schematic rinda_buf as above, ``signoff sim CONFIG agree --corner C`` (CONFIG a
-scratch configuration with the agree bench and the locked rows):
+================  ===========================================================
+figure            meaning
+================  ===========================================================
+``err_mv``        largest \|model - chain\| of the 20 settled points, read
+                  3.5 T after out_a opens (row model_agreement)
+``err_early_mv``  largest \|model - chain\| of the two early points, read
+                  1.0 us after closing (row model_agreement_early)
+================  ===========================================================
 
-=======  ===============  ============  ========  ===============================  ============
-corner   err_settled_mv   err_early_mv  err_mv    worst point                      chain
-=======  ===============  ============  ========  ===============================  ============
-tt       1.604            1.612         1.612     1023 -> 87 at 1.0 us: -1.61 mV   148 s
-ss_cold  1.104            2.801         2.801     1023 -> 87 at 1.0 us: -2.80 mV   149 s
-ff_hot   2.078            1.638         2.078     408 -> 1023: +2.08 mV            361 s
-=======  ===============  ============  ========  ===============================  ============
+measure/agreement.py fails on a non-finite value in either file or list, on a repeated,
+missing or extra point, on a point whose code is not the bench's, and on a kind of point
+with other than its 20 or 2 points.
 
-The chain's ngspice time is one thread on a machine shared with other runs. The ff_hot
-chain took as many time points and iterations (28,197 and 89,730) as a run half an hour
-earlier that took 150 s, so its 361 s is the machine's load. With its block runs a corner
-takes about 3.3 CPU minutes on a quiet machine, of which the chain is about 2.5. The chain
-runs with KLU: the tt chain without it took 166 s against 106 s, and no point moved by more
-than 0.004 mV. The early fall is the closest point: the model's column falls slightly ahead
-of the chain's at 1.0 us, 20 mV above 87.
+Results of the model with the buffer, switch and ladder above, ``signoff sim
+build/scratch/ladder.toml agree --corner C`` (the extracted rinda_buf):
+
+=======  ========  ============  ================================================
+corner   err_mv    err_early_mv  worst points
+=======  ========  ============  ================================================
+tt       1.059     1.381         not kept
+ss_cold  0.811     0.409         not kept
+ff_hot   1.500     1.460         408 -> 1023: +1.50 mV; 1023 -> 87 at 1.0 us:
+                                 +1.46 mV (0 -> 957 at 1.0 us: +0.67 mV)
+=======  ========  ============  ================================================
+
+The run folder of one corner is emptied by the next, so the point lines were kept for
+ff_hot only. Before the ladder, with one fitted slew and time constant for the column,
+the same bench gave the early points 1.612 (tt), 2.801 (ss_cold, schematic rinda_buf) and
+3.352 mV (ss_cold, extracted rinda_buf), and the settled points 1.1 to 2.1 mV. At ff_hot
+the settled errors follow the level (+1.1 to +1.5 mV at 3.5 to 4.2 V, -0.4 to -0.9 mV
+below 1.9 V), which is the buffer and opening-step tables, not the column.
 
 With the buffer before its clamp and sink change, err_mv was 2.496 (tt), 2.600 (ss_cold)
 and 5.415 mV (ff_hot, missed). The ff_hot miss was 706 -> 596, where the chain's held node
@@ -308,8 +380,11 @@ The logic bench (``bench/seq.sh``, ``tb/tb_rinda_slice.sv``) runs the model with
 parameter file, the ideal slice, whose columns take their buffer's value at once. Its
 tolerance on a settled column is ``settle_bound`` of 48 T plus 1 uV: 1 uV with the ideal
 slice. With ``RINDA_PARAMS=FILE bash bench/seq.sh`` the model runs with a parameter file
-of ``model_params.py --buffer`` and the tolerance follows that file's slew, tau, kick and
-opening-step tables. ``bash bench/seq.sh --block-runs`` makes that file from the corner's
+of ``model_params.py --buffer`` and the tolerance follows that file's buffer, switch,
+kick and opening-step tables. An open column must keep its charge: the bench watches
+``column_mean`` of every column whose switch is open at two samples in a row and fails a
+column whose mean moves by more than 1 nV. Its far end may still move as the charge
+spreads, as it does after a line cut short by a reset or by en falling. ``bash bench/seq.sh --block-runs`` makes that file from the corner's
 block runs first. It is the command bench ``seq_blocks`` (row logic_with_block_runs, no
 failed check at any corner), so the sequencer's slots are also judged against the
 columns' measured dynamics. The bench also checks that ``early_samples`` is 0.
@@ -318,9 +393,9 @@ columns' measured dynamics. The bench also checks that ``early_samples`` is 0.
 run                                                    tolerance   checks    failures
 =====================================================  ==========  ========  ===========
 ``signoff sim CONFIG seq`` (ideal slice)               0.001 mV    137       0
-``signoff sim CONFIG seq_blocks --corner tt`` (74 s)   0.677 mV    137       0
-the same at ss_cold                                    0.474 mV    137       0
-the same at ff_hot                                     0.833 mV    137       0
+``signoff sim CONFIG seq_blocks --corner tt``          0.795 mV    137       0
+the same at ss_cold                                    0.760 mV    137       0
+the same at ff_hot                                     0.999 mV    137       0
 copy patched with sample_in_arm_phase (ideal slice)    0.001 mV    145       13
 =====================================================  ==========  ========  ===========
 
@@ -328,7 +403,9 @@ The planted fault ``tests/faults/sample_in_arm_phase.patch`` lets rinda_seq take
 the arm phase and close its switches there. The bench's load 10 clocks into ARM then
 samples 375 to 675 ns before the model is awake. Among the 13 failed checks are the
 early-sample count (4 samples), the columns of that line (0 V) and the schedule checks.
-It was run by hand on a copy, not through ``signoff run --only faults``.
+It was run by hand on a copy, not through ``signoff run --only faults``, and not again
+since the column became a ladder. The ideal run is ``bash bench/seq.sh``, and the
+seq_blocks runs are ``signoff sim build/scratch/ladder.toml seq_blocks --corner C``.
 
 Failures met
 ------------
@@ -398,7 +475,40 @@ Failures met
     under 0.5 mV in the last 100 ns and lie within 20 mV of the held node, or the run
     fails.
 
+12. **The buffer's time constant could not be fitted on the far end.** The first cut
+    fitted tau_b so that the model's far end, with the run's slew table and switch
+    resistance, left 10 mV of its final value at the same time as the run's, as the
+    column's tau had been fitted before. At tt the run's far end arrived ahead of the
+    model's even at tau_b = 0.1 ns, because the run's vo undershoots by 95 mV at the end
+    of the full-scale fall (and overshoots by 8 mV after the rise), which a first-order
+    buffer cannot. Fix: tau_b from a 10 mV step, where the buffer is linear. A check by
+    hand in Python on the tt dynamics run showed the cause apart from the ladder: the
+    ladder with the switch table, driven by the run's own vo, followed the run's far end
+    within 0.3 mV over the 0.3 to 2.25 V rise and both full-scale steps. With the
+    small-step tau_b the model's far end leads the run's by 100 to 145 mV while slewing,
+    because the run's vo starts slewing about 13 ns after closing, and is within 1.1 mV
+    of it from 0.9 us after closing on every step of that run.
+13. **An open column moved in the sequencer bench.** With the ladder, the first
+    seq_blocks run at tt failed the check that a column whose switch is open does not
+    move, 8 times: settled columns moved by under 1 uV as their last charge spread, and
+    columns cut off mid-line by a reset or by en falling moved by up to 0.2 V. Both are
+    the column's physics. Fix: the bench watches the charge (``column_mean``), which an
+    open switch keeps to within rounding, and not the far end.
+
 The readers of the block runs are tested in ``measure/tests/test_model_params.py`` on
-synthetic runs: a clamped column of known slew and tau (recovered within 2%, rise and
-fall apart), known kicks and opening steps, a column too slow to settle, a garbled file,
-and operating points with a wrong tap or a wrong sub-string line at U = 0, 37 and 62.
+synthetic runs: buffer outputs of known rise and fall slew (recovered within 1% at every
+level, rise and fall apart), switch drops of known resistance rising or falling with the
+level and small steps of known tau (within 2%), known kicks and opening steps, a column
+too slow to settle, missing and garbled files, a switch that carries no current, a
+buffer that does not follow, and operating points with a wrong tap or a wrong sub-string
+line at U = 0, 37 and 62.
+
+``measure/tests/test_model_ladder.py`` holds the model's ladder, compiled in Icarus,
+against ngspice's panel column of ``bench/panel.spice`` driven through 300 ohm by the
+same PWL buffer output (8 V/us up, 5 V/us down, no time constant): a full-scale rise,
+two falls and a column opened 48 ns into a rise, read every 50 ns from 0.1 to 5 us. The
+largest difference is 0.37 mV against the test's 0.5 mV. The same test run against
+ngspice columns with R doubled, C doubled or the first section turned round (its
+capacitor at the near end) finds 808, 864 and 17.6 mV, so such an error in the model
+fails it. It also holds that a garbled or missing switch table or a missing
+``buffer_tau`` stops the model.

@@ -51,6 +51,25 @@ def differences_mv(model, chain):
     return diffs, max(abs(d) for d in diffs)
 
 
+def worst_by_kind(diffs, kinds, expected):
+    """Largest |difference| among the points of each kind; expected[kind] is the count of
+    points that kind must have, and a kind outside it is an error."""
+    if len(diffs) != len(kinds):
+        raise MeasureError(f"{len(diffs)} differences against {len(kinds)} kinds")
+    out = {}
+    for kind, count in expected.items():
+        here = [d for d, k in zip(diffs, kinds) if k == kind]
+        if count < 1 or len(here) != count:
+            raise MeasureError(f"{len(here)} {kind} points, expected {count}")
+        if not all(math.isfinite(d) for d in here):
+            raise MeasureError(f"a {kind} difference is not finite")
+        out[kind] = max(abs(d) for d in here)
+    stray = set(kinds) - set(expected)
+    if stray:
+        raise MeasureError(f"points of unknown kind {sorted(stray)}")
+    return out
+
+
 def read_model(path, codes):
     """Far end at each point from the model's result file, one 'point code volts' line
     a point; codes[k] is the code that point k must carry."""

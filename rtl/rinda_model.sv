@@ -20,8 +20,14 @@ module rinda_model (
   localparam real VREFL = 0.3;
   localparam real VREFH = 4.2;
   localparam int  MAX_POINTS = 128;
-  // column update interval; each update is the exact first-order step, slew-limited
   localparam real STEP_NS = 5.0;
+
+  // panel column of bench/panel.spice
+  localparam int  SECTIONS = 10;
+  localparam real SECTION_R = 650.0;
+  localparam real SECTION_C = 3.5e-12;
+  localparam int  AUGMENTED = SECTIONS + 1;
+  localparam int  MAX_SWITCH = 32;
 
   // Start-up times of the bias (startup.t_start_us) and of the DAC's servo from ref_en
   // (servo.t_servo_us), the worst corner of the sign-off run recorded in the README
@@ -47,10 +53,40 @@ module rinda_model (
   real buffer_out [0:MAX_POINTS-1];
   int  buffer_points;
 
-  // column dynamics, held-node kick against (previous, new) level, out_a opening step
+  // buffer output, output switch and column; without a parameter file the columns take
+  // their buffer's value at once
   bit  has_dynamics;
-  real slew_rise, slew_fall;          // V/ns
-  real tau_rise_ns, tau_fall_ns;      // 0 for the ideal slice's immediate columns
+  bit  ideal_columns;
+  real buffer_tau_ns;
+  real slew_rise_in [0:MAX_POINTS-1];
+  real slew_rise_v  [0:MAX_POINTS-1];   // V/ns
+  int  slew_rise_points;
+  real slew_fall_in [0:MAX_POINTS-1];
+  real slew_fall_v  [0:MAX_POINTS-1];
+  int  slew_fall_points;
+  real switch_in [0:MAX_SWITCH-1];
+  real switch_r  [0:MAX_SWITCH-1];
+  int  switch_points;
+
+  // one step of the column ladder, x' = Ad x + Bd u, for an open switch and for a closed
+  // one at each switch level (row-major, SECTIONS x SECTIONS a matrix)
+  real open_ad   [0:SECTIONS*SECTIONS-1];
+  real closed_ad [0:MAX_SWITCH*SECTIONS*SECTIONS-1];
+  real closed_bd [0:MAX_SWITCH*SECTIONS-1];
+
+  // ladder nodes of columns 1 to 8 from near to far end, and buffer outputs 1 to 4;
+  // index 0 of each is settle_bound's own
+  real node [0:9*SECTIONS-1];
+  real out_v [0:4];
+  real next_node [0:SECTIONS-1];
+
+  // matrix exponential work space
+  real expm_m     [0:AUGMENTED*AUGMENTED-1];
+  real expm_term  [0:AUGMENTED*AUGMENTED-1];
+  real expm_sum   [0:AUGMENTED*AUGMENTED-1];
+  real expm_work  [0:AUGMENTED*AUGMENTED-1];
+
+  // held-node kick against (previous, new) level, out_a opening step
   real kick_from [0:MAX_POINTS-1];
   real kick_to   [0:MAX_POINTS-1];
   real kick_v    [0:MAX_POINTS-1];
@@ -91,10 +127,11 @@ module rinda_model (
     pedestal_points = 0;
     buffer_points = 0;
     has_dynamics = 1;
-    slew_rise = 0.0;
-    slew_fall = 0.0;
-    tau_rise_ns = 0.0;
-    tau_fall_ns = 0.0;
+    ideal_columns = 1;
+    buffer_tau_ns = 0.0;
+    slew_rise_points = 0;
+    slew_fall_points = 0;
+    switch_points = 0;
     kick_points = 0;
     kick_level_count = 0;
     open_points = 0;
@@ -128,12 +165,20 @@ module rinda_model (
     bit [MAX_POINTS-1:0] kick_seen;
     bit [MAX_POINTS-1:0] open_in_seen;
     bit [MAX_POINTS-1:0] open_seen;
-    bit [3:0] dyn_seen;
+    bit [MAX_POINTS-1:0] rise_in_seen;
+    bit [MAX_POINTS-1:0] rise_seen;
+    bit [MAX_POINTS-1:0] fall_in_seen;
+    bit [MAX_POINTS-1:0] fall_seen;
+    bit [MAX_POINTS-1:0] switch_in_seen;
+    bit [MAX_POINTS-1:0] switch_seen;
+    bit tau_seen;
     bit new_level;
 
     ped_in_seen = '0; ped_seen = '0; buf_in_seen = '0; buf_seen = '0;
     kick_from_seen = '0; kick_to_seen = '0; kick_seen = '0; open_in_seen = '0; open_seen = '0;
-    dyn_seen = '0;
+    rise_in_seen = '0; rise_seen = '0; fall_in_seen = '0; fall_seen = '0;
+    switch_in_seen = '0; switch_seen = '0;
+    tau_seen = 0;
     fd = $fopen(path, "r");
     if (fd == 0) fail(path, 0, "cannot open");
     line = 0;
@@ -144,10 +189,7 @@ module rinda_model (
       if (count <= 0 || name[0] == "#") continue;
       if (count == 2) begin
         if ($sscanf(field1, "%f%s", value, extra) != 1) fail(path, line, "value is not a number");
-        if (name == "column_slew_rise") begin slew_rise = value * 1e-9; dyn_seen[0] = 1; end
-        else if (name == "column_slew_fall") begin slew_fall = value * 1e-9; dyn_seen[1] = 1; end
-        else if (name == "column_tau_rise") begin tau_rise_ns = value * 1e9; dyn_seen[2] = 1; end
-        else if (name == "column_tau_fall") begin tau_fall_ns = value * 1e9; dyn_seen[3] = 1; end
+        if (name == "buffer_tau") begin buffer_tau_ns = value * 1e9; tau_seen = 1; end
         else if (name == "bias_start") bias_start_ns = value * 1e9;
         else if (name == "servo_start") servo_start_ns = value * 1e9;
         else fail(path, line, {"unknown parameter ", name});
@@ -200,6 +242,22 @@ module rinda_model (
       end else if (name == "open_step") begin
         open_step[index] = value;
         open_seen[index] = 1;
+      end else if (name == "slew_rise_in") begin
+        slew_rise_in[index] = value;
+        rise_in_seen[index] = 1;
+      end else if (name == "slew_rise") begin
+        slew_rise_v[index] = value * 1e-9;
+        rise_seen[index] = 1;
+      end else if (name == "slew_fall_in") begin
+        slew_fall_in[index] = value;
+        fall_in_seen[index] = 1;
+      end else if (name == "slew_fall") begin
+        slew_fall_v[index] = value * 1e-9;
+        fall_seen[index] = 1;
+      end else if (name == "switch_in" || name == "switch_r") begin
+        if (index >= MAX_SWITCH) fail(path, line, "switch table index too large");
+        if (name == "switch_in") begin switch_in[index] = value; switch_in_seen[index] = 1; end
+        else begin switch_r[index] = value; switch_seen[index] = 1; end
       end else begin
         fail(path, line, {"unknown parameter ", name});
       end
@@ -212,27 +270,38 @@ module rinda_model (
     pedestal_points = table_points(path, line, "pedestal", ped_in_seen, ped_seen);
     buffer_points = table_points(path, line, "buffer", buf_in_seen, buf_seen);
     open_points = table_points(path, line, "open_step", open_in_seen, open_seen);
+    slew_rise_points = table_points(path, line, "slew_rise", rise_in_seen, rise_seen);
+    slew_fall_points = table_points(path, line, "slew_fall", fall_in_seen, fall_seen);
+    switch_points = table_points(path, line, "switch", switch_in_seen, switch_seen);
     kick_points = table_points(path, line, "kick", kick_from_seen, kick_to_seen);
     if (table_points(path, line, "kick", kick_to_seen, kick_seen) != kick_points)
       fail(path, line, "kick table has a gap or an unpaired entry");
     for (int k = 1; k < pedestal_points; k++) if (pedestal_in[k] <= pedestal_in[k-1]) fail(path, line, "pedestal_in not rising");
     for (int k = 1; k < buffer_points; k++) if (buffer_in[k] <= buffer_in[k-1]) fail(path, line, "buffer_in not rising");
     for (int k = 1; k < open_points; k++) if (open_in[k] <= open_in[k-1]) fail(path, line, "open_step_in not rising");
+    for (int k = 1; k < slew_rise_points; k++) if (slew_rise_in[k] <= slew_rise_in[k-1]) fail(path, line, "slew_rise_in not rising");
+    for (int k = 1; k < slew_fall_points; k++) if (slew_fall_in[k] <= slew_fall_in[k-1]) fail(path, line, "slew_fall_in not rising");
+    for (int k = 1; k < switch_points; k++) if (switch_in[k] <= switch_in[k-1]) fail(path, line, "switch_in not rising");
 
     // The buffer's part is all or nothing: a file with none of it serves the DAC path
     // alone (gray), and a column driven under it stops the simulation.
-    given = dyn_seen[0] + dyn_seen[1] + dyn_seen[2] + dyn_seen[3];
-    has_dynamics = given == 4;
-    if (buffer_points > 0 || given > 0 || kick_points > 0 || open_points > 0) begin
+    ideal_columns = 0;
+    given = (buffer_points > 0) + tau_seen + (slew_rise_points > 0) + (slew_fall_points > 0)
+          + (switch_points > 0) + (kick_points > 0) + (open_points > 0);
+    has_dynamics = given == 7;
+    if (given > 0) begin
       if (buffer_points == 0) fail(path, line, "buffer table missing");
-      if (!dyn_seen[0]) fail(path, line, "column_slew_rise missing");
-      if (!dyn_seen[1]) fail(path, line, "column_slew_fall missing");
-      if (!dyn_seen[2]) fail(path, line, "column_tau_rise missing");
-      if (!dyn_seen[3]) fail(path, line, "column_tau_fall missing");
+      if (!tau_seen) fail(path, line, "buffer_tau missing");
+      if (slew_rise_points == 0) fail(path, line, "slew_rise table missing");
+      if (slew_fall_points == 0) fail(path, line, "slew_fall table missing");
+      if (switch_points == 0) fail(path, line, "switch table missing");
       if (kick_points == 0) fail(path, line, "kick table missing");
       if (open_points == 0) fail(path, line, "open_step table missing");
-      if (slew_rise <= 0 || slew_fall <= 0 || tau_rise_ns <= 0 || tau_fall_ns <= 0)
-        fail(path, line, "column slew and tau must be positive");
+      if (buffer_tau_ns <= 0) fail(path, line, "buffer_tau must be positive");
+      for (int k = 0; k < slew_rise_points; k++) if (slew_rise_v[k] <= 0) fail(path, line, "slew_rise must be positive");
+      for (int k = 0; k < slew_fall_points; k++) if (slew_fall_v[k] <= 0) fail(path, line, "slew_fall must be positive");
+      for (int k = 0; k < switch_points; k++) if (switch_r[k] < 0) fail(path, line, "switch_r must not be negative");
+      prepare_ladder();
     end
 
     // kick levels: every new level of the table, each with two steps or more
@@ -270,6 +339,194 @@ module rinda_model (
     end
     if (last >= 0 && last != 63) fail(path, line, "end offsets must end at code U = 63");
     if (buffer_points == 0) $display("rinda_model: %s has no buffer part, columns cannot be driven", path);
+  endfunction
+
+  // column ladder
+
+  // expm_m = exp(expm_m), scaling and squaring of a Taylor series
+  function automatic void matrix_exp();
+    real norm, row, scale;
+    int squarings;
+    localparam int N = AUGMENTED;
+    norm = 0.0;
+    for (int i = 0; i < N; i++) begin
+      row = 0.0;
+      for (int j = 0; j < N; j++) row += expm_m[i*N+j] < 0 ? -expm_m[i*N+j] : expm_m[i*N+j];
+      if (row > norm) norm = row;
+    end
+    squarings = 0;
+    scale = 1.0;
+    while (norm * scale > 0.5) begin
+      scale = scale / 2.0;
+      squarings++;
+    end
+    for (int i = 0; i < N*N; i++) begin
+      expm_m[i] = expm_m[i] * scale;
+      expm_term[i] = (i / N == i % N) ? 1.0 : 0.0;
+      expm_sum[i] = expm_term[i];
+    end
+
+    // 12 terms leave under 1e-13 at a norm of 0.5
+    for (int k = 1; k <= 12; k++) begin
+      for (int i = 0; i < N; i++)
+        for (int j = 0; j < N; j++) begin
+          row = 0.0;
+          for (int m = 0; m < N; m++) row += expm_term[i*N+m] * expm_m[m*N+j];
+          expm_work[i*N+j] = row / k;
+        end
+      for (int i = 0; i < N*N; i++) begin
+        expm_term[i] = expm_work[i];
+        expm_sum[i] += expm_work[i];
+      end
+    end
+
+    for (int s = 0; s < squarings; s++) begin
+      for (int i = 0; i < N; i++)
+        for (int j = 0; j < N; j++) begin
+          row = 0.0;
+          for (int m = 0; m < N; m++) row += expm_sum[i*N+m] * expm_sum[m*N+j];
+          expm_work[i*N+j] = row;
+        end
+      for (int i = 0; i < N*N; i++) expm_sum[i] = expm_work[i];
+    end
+    for (int i = 0; i < N*N; i++) expm_m[i] = expm_sum[i];
+  endfunction
+
+  // exp([A B; 0 0] h) holds Ad and Bd of one step and needs no inverse of A, which is
+  // singular for the open column
+  function automatic void ladder_exp(input bit closed, input real r_switch);
+    real g, g_in;
+    localparam int N = AUGMENTED;
+    g = 1.0 / SECTION_R;
+    for (int i = 0; i < N*N; i++) expm_m[i] = 0.0;
+    for (int i = 0; i < SECTIONS - 1; i++) begin
+      expm_m[i*N+i]         -= g;
+      expm_m[i*N+i+1]       += g;
+      expm_m[(i+1)*N+i+1]   -= g;
+      expm_m[(i+1)*N+i]     += g;
+    end
+    if (closed) begin
+      g_in = 1.0 / (r_switch + SECTION_R);
+      expm_m[0] -= g_in;
+      expm_m[SECTIONS] = g_in;
+    end
+    for (int i = 0; i < SECTIONS*N; i++) expm_m[i] = expm_m[i] * STEP_NS * 1e-9 / SECTION_C;
+    matrix_exp();
+  endfunction
+
+  function automatic void prepare_ladder();
+    localparam int N = AUGMENTED;
+    ladder_exp(0, 0.0);
+    for (int i = 0; i < SECTIONS; i++)
+      for (int j = 0; j < SECTIONS; j++) open_ad[i*SECTIONS+j] = expm_m[i*N+j];
+    for (int k = 0; k < switch_points; k++) begin
+      ladder_exp(1, switch_r[k]);
+      for (int i = 0; i < SECTIONS; i++) begin
+        for (int j = 0; j < SECTIONS; j++)
+          closed_ad[(k*SECTIONS+i)*SECTIONS+j] = expm_m[i*N+j];
+        closed_bd[k*SECTIONS+i] = expm_m[i*N+SECTIONS];
+      end
+    end
+  endfunction
+
+  // slew rate at a level, linear between the measured levels and flat beyond them
+  function automatic real slew_at(input real v, input bit rising);
+    if (rising) begin
+      if (v <= slew_rise_in[0]) return slew_rise_v[0];
+      for (int k = 1; k < slew_rise_points; k++)
+        if (v <= slew_rise_in[k])
+          return line_through(v, slew_rise_in[k-1], slew_rise_in[k], slew_rise_v[k-1], slew_rise_v[k]);
+      return slew_rise_v[slew_rise_points-1];
+    end
+    if (v <= slew_fall_in[0]) return slew_fall_v[0];
+    for (int k = 1; k < slew_fall_points; k++)
+      if (v <= slew_fall_in[k])
+        return line_through(v, slew_fall_in[k-1], slew_fall_in[k], slew_fall_v[k-1], slew_fall_v[k]);
+    return slew_fall_v[slew_fall_points-1];
+  endfunction
+
+  // buffer output after one step towards target
+  function automatic real buffer_step(input real v, input real target);
+    real d, change, limit;
+    d = target - v;
+    change = d * (1.0 - $exp(-STEP_NS / buffer_tau_ns));
+    if (d >= 0) begin
+      limit = slew_at(v, 1) * STEP_NS;
+      if (change > limit) change = limit;
+    end else begin
+      limit = -slew_at(v, 0) * STEP_NS;
+      if (change < limit) change = limit;
+    end
+    return v + change;
+  endfunction
+
+  // One step of column c's ladder from input u, the buffer output's mean over the step.
+  // A closed switch takes its resistance at u: the step is taken with the matrices of
+  // the two switch levels around u and weighted between them.
+  function automatic void ladder_step(input int c, input real u, input bit closed);
+    int base, k;
+    real w, sum, lo, hi, y;
+    base = c * SECTIONS;
+    lo = node[base];
+    hi = node[base];
+    for (int i = 1; i < SECTIONS; i++) begin
+      if (node[base+i] < lo) lo = node[base+i];
+      if (node[base+i] > hi) hi = node[base+i];
+    end
+    if (closed) begin
+      if (u < lo) lo = u;
+      if (u > hi) hi = u;
+    end
+    // a settled column stays as it is, so that rounding never moves it
+    if (hi - lo < 1e-12) return;
+
+    if (!closed) begin
+      for (int i = 0; i < SECTIONS; i++) begin
+        sum = 0.0;
+        for (int j = 0; j < SECTIONS; j++) sum += open_ad[i*SECTIONS+j] * node[base+j];
+        next_node[i] = sum;
+      end
+    end else begin
+      k = 0;
+      w = 0.0;
+      if (u >= switch_in[switch_points-1]) k = switch_points - 1;
+      else if (u > switch_in[0]) begin
+        while (switch_in[k+1] < u) k++;
+        w = (u - switch_in[k]) / (switch_in[k+1] - switch_in[k]);
+      end
+      for (int i = 0; i < SECTIONS; i++) begin
+        sum = closed_bd[k*SECTIONS+i] * u;
+        for (int j = 0; j < SECTIONS; j++) sum += closed_ad[(k*SECTIONS+i)*SECTIONS+j] * node[base+j];
+        if (w > 0) begin
+          y = closed_bd[(k+1)*SECTIONS+i] * u;
+          for (int j = 0; j < SECTIONS; j++) y += closed_ad[((k+1)*SECTIONS+i)*SECTIONS+j] * node[base+j];
+          sum = (1.0 - w) * sum + w * y;
+        end
+        next_node[i] = sum;
+      end
+    end
+    for (int i = 0; i < SECTIONS; i++) node[base+i] = next_node[i];
+  endfunction
+
+  function automatic void ladder_set(input int c, input real v);
+    for (int i = 0; i < SECTIONS; i++) node[c*SECTIONS+i] = v;
+  endfunction
+
+  function automatic void ladder_shift(input int c, input real dv);
+    for (int i = 0; i < SECTIONS; i++) node[c*SECTIONS+i] += dv;
+  endfunction
+
+  function automatic real far_end(input int c);
+    return node[c*SECTIONS+SECTIONS-1];
+  endfunction
+
+  // mean of column c's nodes, its charge over its capacitance, which an open switch keeps
+  function automatic real column_mean(input int c);
+    real sum;
+    if (ideal_columns || !has_dynamics) return col[c];
+    sum = 0.0;
+    for (int i = 0; i < SECTIONS; i++) sum += node[c*SECTIONS+i];
+    return sum / SECTIONS;
   endfunction
 
   function automatic void load();
@@ -383,24 +640,6 @@ module rinda_model (
     return buffer_of(held_of_code(code));
   endfunction
 
-  // one column update of STEP_NS towards target
-  function automatic real column_step(input real v, input real target);
-    real d, change, limit;
-    d = target - v;
-    if (d >= 0) begin
-      if (tau_rise_ns <= 0) return target;
-      change = d * (1.0 - $exp(-STEP_NS / tau_rise_ns));
-      limit = slew_rise * STEP_NS;
-      if (change > limit) change = limit;
-    end else begin
-      if (tau_fall_ns <= 0) return target;
-      change = d * (1.0 - $exp(-STEP_NS / tau_fall_ns));
-      limit = -slew_fall * STEP_NS;
-      if (change < limit) change = limit;
-    end
-    return v + change;
-  endfunction
-
   // Largest |column - far_of_code| that a column closed for closed_ns after a full-scale
   // step in either direction can show at its opening: what is left of the step, the
   // spread of the kick over the previous levels, and the opening step.
@@ -410,13 +649,20 @@ module rinda_model (
     lo = buffer_of(held_of_code(0));
     hi = buffer_of(held_of_code(1023));
     residual = 0.0;
-    for (int dir = 0; dir < 2; dir++) begin
-      v = dir ? lo : hi;
-      for (int n = 0; n * STEP_NS < closed_ns; n++) v = column_step(v, dir ? hi : lo);
-      x = (dir ? hi : lo) - v;
-      if (x < 0) x = -x;
-      if (x > residual) residual = x;
-    end
+    if (!ideal_columns && has_dynamics)
+      for (int dir = 0; dir < 2; dir++) begin
+        // settle_bound's own buffer and column, index 0
+        out_v[0] = dir ? lo : hi;
+        ladder_set(0, out_v[0]);
+        for (int n = 0; n * STEP_NS < closed_ns; n++) begin
+          v = buffer_step(out_v[0], dir ? hi : lo);
+          ladder_step(0, 0.5 * (out_v[0] + v), 1);
+          out_v[0] = v;
+        end
+        x = (dir ? hi : lo) - far_end(0);
+        if (x < 0) x = -x;
+        if (x > residual) residual = x;
+      end
     kick_spread = 0.0;
     step_worst = 0.0;
     for (int i = 0; i <= 16; i++) begin
@@ -498,25 +744,49 @@ module rinda_model (
         $display("rinda_model: at %0t out_a[%0d] and out_b[%0d] are both closed", $realtime, k, k);
       end
 
+    // the opening step moves every node alike, so the far end reads it at once and keeps it
     always @(negedge out_a[k])
-      if (buf_en) col[2*k+1] += open_step_of(col[2*k+1]);
+      if (buf_en) begin
+        if (!ideal_columns && has_dynamics) ladder_shift(2*k+1, open_step_of(col[2*k+1]));
+        col[2*k+1] += open_step_of(col[2*k+1]);
+      end
   end
 
-  // columns
+  // buffer outputs and columns
 
-  initial for (int c = 1; c <= 8; c++) col[c] = 0.0;
+  initial begin
+    for (int c = 1; c <= 8; c++) col[c] = 0.0;
+    for (int i = 0; i < 9*SECTIONS; i++) node[i] = 0.0;
+    for (int b = 0; b <= 4; b++) out_v[b] = 0.0;
+  end
 
   always #(STEP_NS) begin
     bit closed;
+    real target, after, u;
     load();
-    if (buf_en)
-      for (int c = 1; c <= 8; c++) begin
-        closed = (c % 2 == 1) ? (out_a[(c-1)/2] === 1'b1) : (out_b[(c-1)/2] === 1'b1);
-        if (closed) begin
-          if (!has_dynamics) $fatal(1, "rinda_model: column %0d driven, but the parameter file has no column dynamics", c);
-          col[c] = column_step(col[c], buffer_of(hold[(c+1)/2]));
+    for (int b = 1; b <= 4; b++) begin
+      u = out_v[b];
+      if (buf_en) begin
+        target = buffer_of(hold[b]);
+        if (ideal_columns) out_v[b] = target;
+        else if (has_dynamics) begin
+          after = buffer_step(out_v[b], target);
+          u = 0.5 * (out_v[b] + after);
+          out_v[b] = after;
         end
       end
+      for (int c = 2*b - 1; c <= 2*b; c++) begin
+        closed = buf_en && ((c % 2 == 1) ? (out_a[b-1] === 1'b1) : (out_b[b-1] === 1'b1));
+        if (closed && !has_dynamics)
+          $fatal(1, "rinda_model: column %0d driven, but the parameter file has no column dynamics", c);
+        if (ideal_columns) begin
+          if (closed) col[c] = target;
+        end else if (has_dynamics) begin
+          ladder_step(c, u, closed);
+          col[c] = far_end(c);
+        end
+      end
+    end
   end
 
 endmodule

@@ -63,22 +63,27 @@ module tb_rinda_slice;
   always @(dac) if (watching && rst_n && |samp_before) code_under_gate++;
 
   // Columns are sampled every 10 ns, 3 ns off the 25 ns grid of edges, so a switch never
-  // moves at a sample. A column whose switch was open at two samples in a row must not
-  // move between them.
+  // moves at a sample. A column whose switch was open at two samples in a row must keep
+  // its charge between them. Its far end may still move as that charge spreads along the
+  // ladder, so the model's column_mean is watched rather than col.
+  localparam real MOVED = 1e-9;
   int  moved [1:8];
-  real col_before [1:8];
+  real mean_before [1:8];
   logic sw_before [1:8];
   initial begin
+    real mean_now;
     for (int n = 1; n <= 8; n++) begin moved[n] = 0; sw_before[n] = 1'bx; end
     #3;
     forever begin
       for (int n = 1; n <= 8; n++) begin
-        if (watching && switch_of(n) === 1'b0 && sw_before[n] === 1'b0 && col[n] != col_before[n]) begin
+        mean_now = model.column_mean(n);
+        if (watching && switch_of(n) === 1'b0 && sw_before[n] === 1'b0
+            && (mean_now - mean_before[n] > MOVED || mean_before[n] - mean_now > MOVED)) begin
           if (moved[n] == 0)
-            $display("  column %0d moved from %.6f to %.6f V with its switch open, %.1f ns", n, col_before[n], col[n], $realtime);
+            $display("  column %0d moved from %.6f to %.6f V with its switch open, %.1f ns", n, mean_before[n], mean_now, $realtime);
           moved[n]++;
         end
-        col_before[n] = col[n];
+        mean_before[n] = mean_now;
         sw_before[n] = switch_of(n);
       end
       #10;

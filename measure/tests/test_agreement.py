@@ -61,6 +61,29 @@ def test_worst_difference_both_orders():
     assert worst == pytest.approx(3.0)
 
 
+def test_worst_by_kind_keeps_settled_and_early_apart():
+    kinds = ["settled", "early", "settled", "early"]
+    got = agreement.worst_by_kind([1.0, -2.5, -0.5, 2.0], kinds, {"settled": 2, "early": 2})
+    assert got == {"settled": pytest.approx(1.0), "early": pytest.approx(2.5)}
+    # the same values with the kinds the other way round
+    got = agreement.worst_by_kind([-2.5, 1.0, 2.0, -0.5], kinds, {"settled": 2, "early": 2})
+    assert got == {"settled": pytest.approx(2.5), "early": pytest.approx(1.0)}
+
+
+def test_worst_by_kind_fails_on_missing_stray_or_non_finite():
+    kinds = ["settled", "early", "settled"]
+    with pytest.raises(MeasureError):
+        agreement.worst_by_kind([1.0, 2.0, 3.0], kinds, {"settled": 2, "early": 2})
+    with pytest.raises(MeasureError):
+        agreement.worst_by_kind([1.0, 2.0, 3.0], kinds + ["late"], {"settled": 2, "early": 1})
+    with pytest.raises(MeasureError):
+        agreement.worst_by_kind([1.0, 2.0, 3.0], ["settled", "early", "late"], {"settled": 1, "early": 1})
+    with pytest.raises(MeasureError):
+        agreement.worst_by_kind([1.0, float("nan"), 3.0], kinds, {"settled": 2, "early": 1})
+    with pytest.raises(MeasureError):
+        agreement.worst_by_kind([], [], {"settled": 0, "early": 0})
+
+
 def test_model_file_in_any_order(tmp_path):
     p = tmp_path / "agree_model.txt"
     _model(p, [(2, 1023, 4.195), (0, 0, 0.301), (1, 512, 2.249)])

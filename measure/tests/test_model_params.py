@@ -15,7 +15,7 @@ PEDESTAL = [(0.3, -0.5e-3), (2.25, 0.2e-3), (4.196, 0.6e-3)]
 
 
 def _column(v0, target, slew_rise, slew_fall, tau, dt, n):
-    """Far end of the clamped first-order column from v0, n steps of dt."""
+    """Clamped first-order approach from v0, n steps of dt."""
     out = np.empty(n)
     v = v0
     for i in range(n):
@@ -29,13 +29,15 @@ def _column(v0, target, slew_rise, slew_fall, tau, dt, n):
 
 def _dynamics(path, kicks, steps, slew_rise=6e6, slew_fall=4e6, tau=100e-9, dt=1e-9):
     """A dynamics.dat for mp.DYNAMICS_LEVELS: kicks[(prev, new)] on the held node after the
-    sample, steps[level] on the far end 8 ns after out_a opens."""
+    sample, steps[level] on the far end 8 ns after out_a opens, and a buffer output that
+    slews at slew_rise and slew_fall."""
     levels = mp.DYNAMICS_LEVELS
     stop = mp.DYNAMICS_START + len(levels) * mp.DYNAMICS_SLOT
     t = np.arange(0, stop, dt)
     din = np.full_like(t, levels[0])
     hold = np.full_like(t, levels[0])
     far = np.full_like(t, levels[0])
+    vo = np.full_like(t, levels[0])
     outa = np.zeros_like(t)
     for k, level in enumerate(levels):
         tc = mp.DYNAMICS_START + k * mp.DYNAMICS_SLOT
@@ -46,37 +48,19 @@ def _dynamics(path, kicks, steps, slew_rise=6e6, slew_fall=4e6, tau=100e-9, dt=1
         held = level + mp.interp(level, [p[0] for p in PEDESTAL], [p[1] for p in PEDESTAL])
         held += kicks.get((prev, level), 0.0)
         hold[slot] = np.where(t[slot] < tc + mp.DYNAMICS_SAMPLE, level, held)
+        first = np.nonzero(slot)[0][0]
+        start = far[first - 1] if k else level
+        vo[slot] = _column(vo[first - 1] if k else level, held, slew_rise, slew_fall, 10e-9, dt, int(slot.sum()))
         closed = slot & (t < t_open)
         outa[closed] = 1.8
-        start = far[np.nonzero(slot)[0][0] - 1] if k else level
         far[closed] = _column(start, held, slew_rise, slew_fall, tau, dt, int(closed.sum()))
         after = slot & (t >= t_open)
         last = far[np.nonzero(closed)[0][-1]]
         far[after] = last + np.where(t[after] >= t_open + 8e-9, steps.get(level, 0.0), 0.0)
     with open(path, "w") as f:
-        f.write("time v(din) v(hold1) v(fara) v(outa)\n")
-        for row in zip(t, din, hold, far, outa):
+        f.write("time v(din) v(hold1) v(fara) v(outa) v(vo)\n")
+        for row in zip(t, din, hold, far, outa, vo):
             f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
-
-
-def test_slew_for_recovers_a_known_column():
-    # clamped column, 3.9 V step: slewing to 0.6 V of error, then tau 100 ns
-    sr, tau, e0, e = 6e6, 100e-9, 3.9, 30e-3
-    t_far = (e0 - sr * tau) / sr + tau * math.log(sr * tau / e)
-    assert mp.slew_for(e0, tau, t_far, e) == pytest.approx(sr, rel=1e-6)
-    # half the slew rate takes longer, and is found as such
-    t_slow = (e0 - sr / 2 * tau) / (sr / 2) + tau * math.log(sr / 2 * tau / e)
-    assert mp.slew_for(e0, tau, t_slow, e) == pytest.approx(sr / 2, rel=1e-6)
-    # faster than a plain exponential: no slewing
-    assert mp.slew_for(e0, tau, 0.5 * tau * math.log(e0 / e), e) == pytest.approx(e0 / tau)
-
-
-def test_last_exit_known_answer_and_unsettled():
-    t = list(np.linspace(0, 2e-6, 2001))
-    err = [0.1 * math.exp(-x / 100e-9) for x in t]
-    assert mp.last_exit(t, err, 0.0, 2e-6, 0.01) == pytest.approx(100e-9 * math.log(10), rel=1e-3)
-    with pytest.raises(ParamError):
-        mp.last_exit(t, [x + 0.02 for x in err], 0.0, 2e-6, 0.01)
 
 
 def test_dynamics_known_kicks_steps_and_slew(tmp_path):
@@ -89,17 +73,19 @@ def test_dynamics_known_kicks_steps_and_slew(tmp_path):
     for pair, kick in pairs.items():
         assert kick == pytest.approx(kicks.get(pair, 0.0), abs=2e-6)
     assert dict(got["open_step"]) == pytest.approx(steps, abs=2e-6)
-    # rise and fall keep their own slew rates, not swapped
-    assert got["fit"]["rise"][0] == pytest.approx(6e6, rel=0.02)
-    assert got["fit"]["fall"][0] == pytest.approx(4e6, rel=0.02)
-    assert got["fit"]["rise"][1] == pytest.approx(100e-9, rel=0.02)
-    assert got["fit"]["fall"][1] == pytest.approx(100e-9, rel=0.02)
+    # rise and fall keep their own slew rates, not swapped, at every level
+    for edge, rate in (("rise", 6e6), ("fall", 4e6)):
+        table = got["slew"][edge]
+        assert [v for v, _ in table] == pytest.approx([0.75 + 0.3 * k for k in range(11)])
+        for _, s in table:
+            assert s == pytest.approx(rate, rel=0.01)
 
 
-def test_dynamics_slow_tau_is_seen(tmp_path):
-    _dynamics(tmp_path / "dynamics.dat", {}, {}, tau=200e-9)
+def test_dynamics_slow_fall_is_seen(tmp_path):
+    _dynamics(tmp_path / "dynamics.dat", {}, {}, slew_fall=3e6)
     got = mp.dynamics_params(str(tmp_path), PEDESTAL)
-    assert got["fit"]["rise"][1] == pytest.approx(200e-9, rel=0.02)
+    assert got["slew"]["fall"][5][1] == pytest.approx(3e6, rel=0.01)
+    assert got["slew"]["rise"][5][1] == pytest.approx(6e6, rel=0.01)
 
 
 def test_dynamics_unsettled_column_fails(tmp_path):
@@ -118,6 +104,72 @@ def test_dynamics_missing_or_garbled_file_fails(tmp_path):
     (tmp_path / "dynamics.dat").write_text("\n".join(rows) + "\n")
     with pytest.raises(ParamError):
         mp.dynamics_params(str(tmp_path), PEDESTAL)
+    # a file without the buffer output
+    _dynamics(tmp_path / "dynamics.dat", {}, {})
+    rows = [" ".join(r.split()[:5]) for r in (tmp_path / "dynamics.dat").read_text().splitlines()]
+    (tmp_path / "dynamics.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(ParamError):
+        mp.dynamics_params(str(tmp_path), PEDESTAL)
+
+
+def _switch(path, ohms, tau=12e-9, dt=0.5e-9, offset=1e-3):
+    """A switch.dat: at each buffer level a drop of I * ohms[level] across out_a while the
+    current is drawn, the opposite while returned, then a first-order small step of tau."""
+    levels = mp.buffer_levels()
+    stop = mp.SWITCH_START + len(levels) * mp.SWITCH_SLOT
+    t = np.arange(0, stop, dt)
+    vin = np.full_like(t, levels[0])
+    vo = np.full_like(t, levels[0])
+    col = np.full_like(t, levels[0])
+    for k, level in enumerate(levels):
+        t0 = mp.SWITCH_START + k * mp.SWITCH_SLOT
+        slot = (t >= t0) & (t < t0 + mp.SWITCH_SLOT)
+        step_at = t0 + 2 * mp.SWITCH_HALF
+        after = np.clip(t[slot] - step_at, 0, None)
+        rise = np.where(t[slot] >= step_at, mp.SMALL_STEP * (1 - np.exp(-after / tau)), 0.0)
+        vin[slot] = level + np.where(t[slot] >= step_at, mp.SMALL_STEP, 0.0)
+        vo[slot] = level + offset + rise
+        sign = np.where(t[slot] < t0 + mp.SWITCH_HALF, 1.0, -1.0)
+        col[slot] = vo[slot] - sign * mp.SWITCH_CURRENT * ohms[k]
+    with open(path, "w") as f:
+        f.write("time v(inp) v(vo) v(cola)\n")
+        for row in zip(t, vin, vo, col):
+            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def test_switch_known_resistance_and_tau(tmp_path):
+    levels = mp.buffer_levels()
+    ohms = [90 + 10 * k for k in range(len(levels))]
+    _switch(tmp_path / "switch.dat", ohms)
+    table, tau = mp.switch_params(str(tmp_path))
+    assert [v for v, _ in table] == pytest.approx(levels)
+    # a resistance rising with the level comes back rising, not reversed
+    assert [r for _, r in table] == pytest.approx(ohms, rel=1e-3)
+    assert tau == pytest.approx(12e-9, rel=0.02)
+    _switch(tmp_path / "switch.dat", ohms[::-1], tau=24e-9)
+    table, tau = mp.switch_params(str(tmp_path))
+    assert [r for _, r in table] == pytest.approx(ohms[::-1], rel=1e-3)
+    assert tau == pytest.approx(24e-9, rel=0.02)
+
+
+def test_switch_missing_garbled_or_wrong_fails(tmp_path):
+    with pytest.raises(ParamError):
+        mp.switch_params(str(tmp_path))
+    ohms = [100.0] * len(mp.buffer_levels())
+    _switch(tmp_path / "switch.dat", ohms)
+    rows = (tmp_path / "switch.dat").read_text().splitlines()
+    rows[100] = rows[100].replace("e", "x", 1)
+    (tmp_path / "switch.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(ParamError):
+        mp.switch_params(str(tmp_path))
+    # a current that never flows through the switch gives no resistance
+    _switch(tmp_path / "switch.dat", [0.0] * len(ohms))
+    with pytest.raises(ParamError):
+        mp.switch_params(str(tmp_path))
+    # a buffer that does not follow its input
+    _switch(tmp_path / "switch.dat", ohms, offset=0.2)
+    with pytest.raises(ParamError):
+        mp.switch_params(str(tmp_path))
 
 
 def _op(path, u, taps, subs, dac_out):
