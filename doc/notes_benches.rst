@@ -199,6 +199,65 @@ ff_hot against the uniformity limit of +/-24 mV on mean +/- 3 sigma.
 Commands: ``signoff sim CONFIG chain --corner ss_cold --samples 30`` and the same at
 ff_hot. A sample takes about 22 s (ss_cold) to 28 s (ff_hot) of ngspice time.
 
+Uniformity at the ends of the code range
+----------------------------------------
+
+The chain netlist is kept in ``bench/chain_body.spice``, with the code as the parameter
+``code``. ``bench/chain.sp`` sets code 512 and prints ``mid_dev_mv`` as before.
+``bench/chain_ends.sp`` takes its code from the row's ``at`` and prints ``end_dev_mv``,
+the far end 5.9 us after the start less 0.3 + code x 3.9 / 1024 V (0.3 V at code 0,
+4.1962 V at code 1023), and ``end_hold_dev_mv``, the same for the hold node. Sample and
+read times are those of the mid-code bench. The rows ``uniformity_bottom`` and
+``uniformity_top`` print mean +/- 3 sigma of ``end_dev_mv`` over 30 fixed-seed samples at
+tt against +/-24 mV and gate nothing. They are two rows rather than one row over both
+codes, so each code's statistic is taken over its own samples and printed on its own line.
+
+.. list-table:: Far end minus ideal at the end codes, 30 samples at tt (mV)
+   :header-rows: 1
+
+   * - code
+     - netlist
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+   * - 0
+     - extracted rinda_buf
+     - -0.41
+     - 6.54
+     - -20.04
+     - +19.21
+   * - 1023
+     - extracted rinda_buf
+     - -6.56
+     - 14.04
+     - **-48.69**
+     - **+35.57**
+   * - 0
+     - schematic
+     - +2.23
+     - 5.97
+     - -15.67
+     - +20.14
+   * - 1023
+     - schematic
+     - -1.69
+     - 14.91
+     - **-46.41**
+     - **+43.03**
+
+Code 0 holds the bound and code 1023 misses it on both sides. At the top code only the
+pMOS pair follows the input, because both nMOS-pair inputs sit on their clamps, and the
+clamp lines' difference adds to the offset (rinda_buf notes, item 15). The hold node's
+own error stays within 4.7 mV at code 0 and 2.8 mV at code 1023 in every sample.
+
+Commands: ``signoff sim CONFIG chain_ends --corner tt --at code=0`` and ``--at
+code=1023`` (extracted), and the same with ``--schematic``. A run takes 28 to 29 s of
+ngspice time with the extracted buffer (25 s of it the analysis) and 19 to 21 s with the
+schematic. The mid-code ``chain`` at tt without mismatch reads -0.824 mV on the far end and
+-0.812 mV on the hold node, the same before and after the netlist moved into the shared
+file (``signoff sim CONFIG chain --corner tt --samples 0``).
+
 Design failures
 ---------------
 

@@ -412,3 +412,151 @@ loop phase margin 66.2 deg at tt and 62.6 deg at ff_hot (66.2 and 62.9 before); 
 4.5 V and at tt with 5.5 V; wake_ramp 10.31 us at ss_cold; hold droop 0.48 mV at ff_hot
 (0.49 mV before). Not run on the kept netlist: the
 slice, chain, hold, psrr_ends at the other codes and supplies, and anything extracted.
+
+15. **Top-code uniformity outside the 24 mV bound, and a clamp stack of lower overdrive
+    tried.** At code 1023 the far end reads 14 to 15 mV sigma over 30 samples at tt, and
+    mean +/- 3 sigma reaches -48.7 mV (extracted) and -46.4 mV (schematic). Near the top
+    both nMOS-pair inputs sit on their clamps, so the pair no longer follows the input
+    and its offset, the clamp pMOS's Vsg mismatch and vclp - vcln all reach the output
+    through the pMOS pair alone. Each of the two drawn stacks (two nMOS diodes W=4 L=8 on
+    a W=40 L=8 source) moves by 0.46 V times a relative change of its current at tt
+    (0.52 V at ff_hot), so the trial stack doubles the diodes' W/L (W=8 L=8) to lower
+    their overdrive and doubles their area. It was simulated from a copy of the buffer,
+    schematic only, with every other device on the same mismatch draw. The drawn buffer
+    is unchanged.
+
+    Any stack of two nMOS diodes that sits at the drawn 2.75 V carries about 0.75 V of
+    overdrive, because the diodes' threshold voltages (the upper one with body effect)
+    take only about 2.0 V even at W=32 L=4. A stack of lower overdrive therefore sits
+    lower, and the clamp takes over at a lower input. Three diodes put the line at
+    3.46 V (W=32 L=4) to 4.6 V (W=4 L=8) at tt, where a follower source unit keeps at
+    most 0.19 V of Vds - Vdsat (below zero for W/L of 2 and less) even at 5 V, so no
+    three-diode stack was run further.
+
+    Uniformity over 30 samples at tt (``signoff sim CONFIG chain_ends --corner tt --at
+    code=C`` and ``signoff sim CONFIG chain --corner tt``, schematic), mV:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Code
+         - Stack
+         - Mean
+         - Sigma
+         - Mean - 3 sigma
+         - Mean + 3 sigma
+       * - 0
+         - drawn
+         - +2.23
+         - 5.97
+         - -15.67
+         - +20.14
+       * - 0
+         - trial
+         - +2.29
+         - 5.92
+         - -15.48
+         - +20.06
+       * - 512
+         - drawn
+         - +0.48
+         - 4.40
+         - -12.74
+         - +13.69
+       * - 512
+         - trial
+         - +0.50
+         - 4.51
+         - -13.04
+         - +14.03
+       * - 1023
+         - drawn
+         - -1.69
+         - 14.91
+         - -46.41
+         - +43.03
+       * - 1023
+         - trial
+         - -1.99
+         - 14.16
+         - -44.47
+         - +40.49
+
+    Sample by sample, the trial moved the code-1023 figure by 1.8 mV sigma (at most
+    4.3 mV), and codes 0 and 512 by 0.2 mV sigma. The stacks are therefore a minor share
+    of the top-code spread. By the kit's Vt mismatch of 12 mV um for the 5 V pMOS, each
+    clamp pMOS (W=10 L=1) has about 3.8 mV sigma, the largest single term at the nMOS
+    pair's inputs by that estimate. This trial did not change the clamp devices.
+
+    Clamp lines in unity gain (scratch deck: rinda_bias and one rinda_buf with vo on
+    inn, input swept 0.3 to 4.2 V, ``signoff sim CONFIG clampop --corner C``,
+    schematic). Onset is the input at which the clamp carries half of the follower
+    source's current. fpp room is VDDA - fpp at 4.196 V in, and the source-unit margin is
+    Vds - Vdsat of one follower source unit there. At 4.196 V the clamp carries the whole
+    current in every case:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Stack
+         - Onset (V)
+         - vclp (V)
+         - fpp room (V)
+         - Source-unit margin (V)
+         - Clamp share at 2.25 V
+         - Line per unit current change (V)
+       * - tt
+         - drawn
+         - 2.787
+         - 2.747
+         - 1.083
+         - 0.893
+         - 0.003%
+         - 0.456
+       * - tt
+         - trial
+         - 2.507
+         - 2.468
+         - 1.360
+         - 1.170
+         - 1.2%
+         - 0.327
+       * - ss_cold
+         - drawn
+         - 2.887
+         - 2.856
+         - 0.337
+         - 0.176
+         - 0.00001%
+         - not obtained
+       * - ss_cold
+         - trial
+         - 2.649
+         - 2.617
+         - 0.572
+         - 0.411
+         - 0.008%
+         - 0.269
+       * - ff_hot
+         - drawn
+         - 2.627
+         - 2.580
+         - 1.915
+         - 1.701
+         - 0.42%
+         - 0.524
+       * - ff_hot
+         - trial
+         - 2.312
+         - 2.264
+         - 2.227
+         - 2.014
+         - 32%
+         - 0.378
+
+    The sensitivity probe of the drawn stack at ss_cold did not reach an operating point
+    with the second buffer in the deck. The trial improves the headroom at ss, -40 C,
+    4.5 V by 0.24 V, but at ff_hot its clamps take 32% of the follower current at
+    mid-code, which is what the first W=4 L=2 stack of item 9 did. It gains 0.75 mV of
+    sigma at the top code (about 5%, within what 30 samples resolve), so it is not kept.
