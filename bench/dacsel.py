@@ -19,7 +19,7 @@ def main():
     try:
         with open(os.path.join(workdir, ".spiceinit"), "w") as f:
             f.write(model_params.SPICEINIT)
-        seconds = model_params.run_deck(workdir, "dac", model_params.dac_deck(env))
+        seconds = model_params.run_dac(workdir, env)
         errors = model_params.selector_errors(workdir)
     except (ParamError, OSError) as e:
         print(f"dacsel: error: {e}", file=sys.stderr)

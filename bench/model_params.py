@@ -97,10 +97,8 @@ def deck_head(title, env):
     return [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
 
 
-def dac_deck(env, codes=END_CODES):
-    taps = " ".join(f"v(xd.xcore.t{k})" for k in range(1, 65))
-    subs = " ".join(f"v(xd.xcore.s{k})" for k in range(1, 16))
-    lines = deck_head("RINDA DAC block run: main taps, sub-string ratios and end offsets", env)
+def dac_netlist(env, title):
+    lines = deck_head(title, env)
     lines.append(SUPPLIES)
     lines.append("* the DAC, bit lines at VDDA levels through 1 kohm")
     lines.append("Xd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9")
@@ -108,8 +106,41 @@ def dac_deck(env, codes=END_CODES):
     for b in range(10):
         lines += [f"Vd{b} d{b}s 0 0", f"Rd{b} d{b}s d{b} 1k",
                   f"Vdb{b} db{b}s 0 {{vdd}}", f"Rdb{b} db{b}s db{b} 1k"]
-    # every operating point here ends in gmin stepping, so the direct attempt is skipped
+    return lines
+
+
+def dac_start_deck(env):
+    lines = dac_netlist(env, "RINDA DAC block run: operating point at code 0, every node")
+    # from zero every operating point here ends in gmin stepping, so the direct attempt is skipped
     lines.append(".option klu noopiter")
+    lines += [".control", "op", "wrdata dac_start.dat all", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(workdir):
+    """.nodeset lines of every circuit node of the code-0 operating point (device-internal
+    nodes and branch currents left out)."""
+    cols = read_table(os.path.join(workdir, "dac_start.dat"))
+    pairs = []
+    for name, values in cols.items():
+        if len(values) != 1:
+            raise ParamError(f"dac_start.dat: {len(values)} rows, one operating point expected")
+        if "#" in name or name.startswith(("i(", "v(")) or name == "vdda":
+            continue
+        pairs.append(f"v({name})={values[0]:.9e}")
+    if len(pairs) < 100 or "v(dac_out)" not in {p.split("=")[0] for p in pairs}:
+        raise ParamError(f"dac_start.dat: {len(pairs)} nodes, dac_out among them expected")
+    return [".nodeset " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+
+
+def dac_deck(env, codes=END_CODES, nodeset=()):
+    taps = " ".join(f"v(xd.xcore.t{k})" for k in range(1, 65))
+    subs = " ".join(f"v(xd.xcore.s{k})" for k in range(1, 16))
+    lines = dac_netlist(env, "RINDA DAC block run: main taps, sub-string ratios and end offsets")
+    # From zero every point took 350 to 500 iterations of gmin stepping. Started from the
+    # code-0 point it converges directly in about 30, to the same solution.
+    lines += list(nodeset)
+    lines.append(".option klu")
     lines.append(".control")
     lines.append("let vv = @vdda[dc]")
     for u in codes:
@@ -124,6 +155,12 @@ def dac_deck(env, codes=END_CODES):
         lines.append(f"wrdata op{u}.dat v(vrefl) {taps} v(xd.xcore.vl) {subs} v(xd.xcore.vh) v(dac_out)")
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_dac(workdir, env, codes=END_CODES):
+    """The code-0 operating point, then every code from it; ngspice seconds of both."""
+    seconds = run_deck(workdir, "dac_start", dac_start_deck(env))
+    return seconds + run_deck(workdir, "dac", dac_deck(env, codes, nodeset_lines(workdir)))
 
 
 def pedestal_deck(env):
@@ -601,7 +638,7 @@ def main(argv=None):
     try:
         with open(os.path.join(workdir, ".spiceinit"), "w") as f:
             f.write(SPICEINIT)
-        seconds = {"dac": run_deck(workdir, "dac", dac_deck(env, codes))}
+        seconds = {"dac": run_dac(workdir, env, codes)}
         taps, ratios, ends = dac_params(workdir, codes)
         seconds["pedestal"] = run_deck(workdir, "pedestal", pedestal_deck(env))
         pedestal = pedestal_params(workdir)

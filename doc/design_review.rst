@@ -418,3 +418,72 @@ from ``signoff sim`` runs of this work unless they name the closing run.
      - style
      - The facts are said instead.
      - read again for this table.
+
+Review of the redrawn buffer
+----------------------------
+
+Read from the redrawn buffer's landing and a clean-clone CI run of it (40 of 43 spec items,
+121 minutes of wall time). Rows K1, K2 and K6 concern the drawing itself and are taken
+with the compact redraw; their rows hold_kick and float_step stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - K1
+     - Rise 0.3 to 4.196 V at tt, 105 C: the held node 1.154 mV off 2.5 us after the
+       opening (1.731 mV at ss_cold). fpp carries 93.6 fF of wiring and reaches its clamp
+       72 ns into the 75 ns sample.
+     - breaks a project row
+     - Open: the compact redraw, follower outputs beside the pairs they drive.
+     - ``kick`` at every corner and both temperature ends; listed in signoff/pending.
+   * - K2
+     - Floating column step 1.274 mV at ff_hot: the switches hold 6 fF from vo to each
+       column pin inside their own fingers.
+     - breaks a project row
+     - Open: a T-switch at each column pin, out_a's and out_b's groups drawn apart.
+     - ``slice``, row float_step; listed in signoff/pending.
+   * - K3
+     - model_agreement took two reads 1.0 us after closing, outside the row's definition,
+       and missed on one of them (3.352 mV at ss_cold, 1023 to 87). The model's column was
+       one fitted first-order update of the far end.
+     - locked row blocked on points outside its definition
+     - agree.err_mv judges the 20 settled reads; the two early reads have the project row
+       model_agreement_early (3 mV). The model integrates the panel's ten-section ladder
+       with an exact discrete update, driven through the measured switch resistance by a
+       buffer of measured slew tables and bandwidth (real-number model notes).
+     - ``agree`` at every corner, ``signoff sim`` runs on the extracted buffer: settled
+       1.059 / 0.811 / 1.500 mV and early 1.381 / 0.409 / 1.460 mV (tt / ss_cold /
+       ff_hot); measure/tests/test_model_ladder.py holds the model's ladder against
+       ngspice's within 0.5 mV (0.37 mV) and fails on R or C doubled or a section turned.
+   * - K4
+     - The planted sub-string fault reran the gray bench's 30 samples at three corners one
+       after another: 2218 s of a 51-minute CI run.
+     - breaks the CI aim
+     - Bench ``gray_short``: one nominal DAC run a corner at seven codes U, monotonicity over
+       1024 codes through the model, row gray_monotonic_nominal; the fault aims at it. The
+       locked gray rows keep their 30 samples.
+     - ``signoff sim signoff/rinda.toml gray_short --corner tt``: 11 s, 0.948 LSB; with the
+       fault's patch in a copy, -1.004 LSB. The closing CI run's faults phase and CPU
+       report (README).
+   * - K5
+     - Top-code uniformity 34 to 42 mV at 3 sigma where the row holds mid-code only.
+     - weakens a check
+     - Bench ``chain_ends`` from the chain's own netlist with the code from the row; stretch
+       rows uniformity_bottom and uniformity_top (24 mV). A clamp stack of lower overdrive
+       (diodes W=8 L=8) gained 0.75 mV of sigma at code 1023, moved the ss, -40 C, 4.5 V
+       headroom up by 0.24 V and took 32% of the follower current at mid-code at ff_hot,
+       so it was not kept (rinda_buf notes, item 15).
+     - ``chain_ends`` 30 samples at tt, extracted: code 0 -20.04 / +19.21 mV (met), code
+       1023 -48.69 / +35.57 mV (missed, listed in signoff/pending).
+   * - K6
+     - The redraw grew the buffer to 57,379 um2 and 2,734 fF of wiring; phase margin fell
+       to 49.9 deg at ff, 105 C, 4.5 V.
+     - costs margin
+     - Open: the compact redraw, aiming at 25,000 um2 or less.
+     - core_area, couplings, loop.

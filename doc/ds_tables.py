@@ -15,7 +15,7 @@ HEADER = ("row", "condition", "limit", "tt", "ss_cold", "ff_hot", "source", "sta
 WIDTHS = "14 30 10 12 12 12 10 10"
 
 # where a command bench's figure comes from; deck benches are read from their runs' cells.spice
-COMMAND_SOURCES = {"gray": "model", "agree": "model", "seq": "RTL", "seq_blocks": "model",
+COMMAND_SOURCES = {"gray": "model", "gray_short": "model", "agree": "model", "seq": "RTL", "seq_blocks": "model",
                    "dacsel": "schematic", "flow": "routed layout"}
 
 SLICE, CORE = "slice", "core"
@@ -40,6 +40,8 @@ GROUPS = [
          "largest INL of 1024 codes against the endpoint line, 30 mismatch samples"),
         (SLICE, "gray_monotonic", "gray_monotonic",
          "smallest step between adjacent codes, 30 mismatch samples"),
+        (SLICE, "gray_monotonic_nominal", "gray_monotonic_nominal",
+         "smallest step between adjacent codes, one nominal DAC run at seven codes U"),
         (SLICE, "gray_dnl", "gray_dnl", "largest DNL of 1024 codes, 30 mismatch samples"),
         (SLICE, "gray_segment_sigma", "gray_segment_sigma",
          "main string's segment sigma, mean over 30 mismatch samples"),
@@ -47,8 +49,14 @@ GROUPS = [
          "code 512, far end minus ideal, mean +/- 3 sigma of 30 mismatch samples"),
         (SLICE, "uniformity_extremes", "uniformity_extremes",
          "as uniformity, at the slow-cold and fast-hot corners"),
+        (SLICE, "uniformity_bottom", "uniformity_bottom",
+         "as uniformity, code 0"),
+        (SLICE, "uniformity_top", "uniformity_top",
+         "as uniformity, code 1023"),
         (SLICE, "model_agreement", "model_agreement",
-         "model against the transistors, ten codes reached both ways, one read early"),
+         "model against the transistors, settled far end, ten codes reached both ways"),
+        (SLICE, "model_agreement_early", "model_agreement_early",
+         "as model_agreement, far end 1.0 us after closing on a full-scale rise and fall"),
     ]),
     ("Supply rejection", [
         (SLICE, "rejection", "rejection",

@@ -414,7 +414,13 @@ Failures met
    point converges only through gmin stepping, even from the previous point of a DC
    sweep, so a sweep of all 64 codes U took 44 s. A shunt to ground on every node
    (``rshunt``) did not help and moved the end offsets by up to 0.2 mV. Fix: KLU with
-   ``noopiter``, about 0.3 s a point, which now runs all 64 codes.
+   ``noopiter``, about 0.3 s a point, which now runs all 64 codes. The 90 gray samples
+   still spent 71 CPU-minutes of a CI run in these points, so the code-0 point is now
+   solved first in a deck of its own (``dac_start``), and every node of it is a
+   ``.nodeset`` of the 64-code deck. Each point then converges directly in about 30
+   iterations, to the same solution (every tap, sub-string node and dac_out within 1e-10
+   V of the gmin-stepped points at tt), and the DAC run fell from 46 s to 28 to 33 s at tt
+   (``signoff sim signoff/rinda.toml gray --corner tt --samples 0``, figures unchanged).
 2. **The taps move with the code.** The net current of the source and sink enters the
    string at the selected taps and moved mid-string taps by up to 0.17 mV between codes.
    Fix: the taps are taken at U = 0, where that current enters next to VREFL, and the end

@@ -82,3 +82,41 @@ def test_missing_or_garbled_operating_point_fails(tmp_path):
     (tmp_path / "op47.dat").write_text(head + "\n" + values.replace("e", "x", 1) + "\n")
     with pytest.raises(ParamError):
         mp.dac_params(str(tmp_path), mp.SHORT_END_CODES)
+
+
+def _start(path, names, values):
+    with open(os.path.join(path, "dac_start.dat"), "w") as f:
+        f.write(" ".join(names) + "\n" + " ".join(f"{v:.9e}" for v in values) + "\n")
+
+
+def test_nodeset_of_every_circuit_node(tmp_path):
+    nodes = [f"xd.xcore.t{k}" for k in range(1, 120)] + ["dac_out"]
+    names = ["vdda"] + nodes + ["m.xd.m1.msky130_fd_pr__nfet_g5v0d10v5#body", "vdda#branch"]
+    values = [5.0] + [0.3 + 0.01 * k for k in range(len(nodes))] + [7.7, -1e-3]
+    _start(str(tmp_path), names, values)
+    lines = mp.nodeset_lines(str(tmp_path))
+    pairs = [p for line in lines for p in line.split()[1:]]
+    assert all(line.startswith(".nodeset ") for line in lines)
+    assert len(pairs) == len(nodes)
+    assert pairs[0] == "v(xd.xcore.t1)=3.000000000e-01"
+    assert pairs[-1] == f"v(dac_out)={0.3 + 0.01 * (len(nodes) - 1):.9e}"
+    assert not any("#" in p or "vdda" in p for p in pairs)
+    deck = mp.dac_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, mp.SHORT_END_CODES, lines)
+    assert deck.count(".nodeset ") == len(lines)
+    assert "noopiter" not in deck
+    assert "noopiter" in mp.dac_start_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
+
+
+def test_nodeset_missing_short_or_garbled_fails(tmp_path):
+    with pytest.raises(ParamError):
+        mp.nodeset_lines(str(tmp_path))
+    _start(str(tmp_path), ["vdda", "dac_out", "a"], [5.0, 1.0, 2.0])
+    with pytest.raises(ParamError):
+        mp.nodeset_lines(str(tmp_path))
+    nodes = [f"n{k}" for k in range(200)]
+    _start(str(tmp_path), nodes, [1.0] * 200)
+    with pytest.raises(ParamError):
+        mp.nodeset_lines(str(tmp_path))
+    _start(str(tmp_path), nodes + ["dac_out"], [1.0] * 200 + [float("nan")])
+    with pytest.raises(ParamError):
+        mp.nodeset_lines(str(tmp_path))
