@@ -258,6 +258,29 @@ schematic. The mid-code ``chain`` at tt without mismatch reads -0.824 mV on the 
 -0.812 mV on the hold node, the same before and after the netlist moved into the shared
 file (``signoff sim CONFIG chain --corner tt --samples 0``).
 
+CI time
+-------
+
+The closing CI run of commit 66f2ee1 took 36 minutes of wall time on 8 cores and 255.8
+CPU-minutes of ngspice, against an aim of 30 minutes and 240 CPU-minutes. Three changes
+were tried against it:
+
+- The planted sub-string fault reran the 30-sample gray rows at three corners one run at a
+  time (2218 s in the closing run of 68e77b2). It now aims at the short nominal bench
+  gray_short, and the whole faults phase took 110 s.
+- The DAC's 64 operating points each went through gmin stepping from zero. They now start
+  from the code-0 point, with the same solution, and the gray bench fell from 71.0 to 61.7
+  CPU-minutes between the two closing runs (real-number model notes, failure 1).
+- The chain benches with a 20 ns print step (and so a 20 ns largest internal step) instead
+  of 5 ns ran 15 to 19 s instead of 21 to 25 s a sample, but moved mid_dev_mv by 0.24 mV
+  at ff_hot (sample 7) and end_dev_mv by 0.03 mV, hand runs of the closing run's own decks.
+  A locked figure that moves with the time step is not converged at the coarser step, so
+  the change was not kept.
+
+The end-code rows added 24.4 CPU-minutes. On the loaded machine the slice ran 870 to 926 s a
+corner, against 368 to 375 s in the run of 68e77b2, so the CPU figure itself grows with the
+load.
+
 Design failures
 ---------------
 
