@@ -154,6 +154,9 @@ Operating conditions
      -
      - kohm / pF
 
+VDDD must be present whenever VDDA is. It comes up first and goes down last, because
+without it the level shifters draw current from VDDA.
+
 One LSB is (VREFH - VREFL) / 1024 = 3.81 mV, and code n ideally gives VREFL + n LSB at
 the far end of its column. Each reference was fed through 2 ohm during characterisation.
 

@@ -62,7 +62,7 @@ GROUPS = [
         (SLICE, "rejection", "rejection",
          "VDDA to held output at 100 kHz, code 512, hold node floating (.ac)"),
         (SLICE, "rejection_ends", "rejection_ends",
-         "as rejection, codes 0 and 1023, VDDA 4.5 and 5.5 V"),
+         "as rejection, codes 0 and 1023, VDDA 4.5 and 5.5 V, one buffer on the bias lines"),
         (SLICE, "rejection_ripple", "rejection_ripple",
          "50 mV of 100 kHz ripple on VDDA, code 512 held (transient)"),
     ]),
@@ -135,6 +135,13 @@ GROUPS = [
          "bounding box of the drawn buffer with its output switches, any corner"),
     ]),
 ]
+
+
+# words that follow a group's table, where a row's condition leaves out what a user meets
+NOTES = {
+    "Supply rejection": "With all four buffers on the bias lines the whole slice falls below "
+                        "34 dB at code 1023, ff_hot, VDDA 4.5 V.",
+}
 
 
 class TableError(Exception):
@@ -390,6 +397,8 @@ def build(sources, not_measured):
             text.append(f"   * - {cells[0]}")
             text += [f"     - {c}" for c in cells[1:]]
         text.append("")
+        if title in NOTES:
+            text += [NOTES[title], ""]
     for key, (config, values, _, _) in sources.items():
         left = set(config) - placed[key]
         if left:

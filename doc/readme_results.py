@@ -14,6 +14,9 @@ SOURCES = {"gray": "model", "gray_short": "model", "agree": "model against extra
            "dacsel": "schematic", "dacdc": "schematic", "dacstep": "schematic", "servo": "schematic",
            "shped": "schematic", "lsdelay": "schematic", "bias": "schematic", "$core": "layout"}
 
+# what a row's bench holds beyond its source, where a user would otherwise read more into it
+CONDITIONS = {"rejection_ends": "one buffer on the bias lines"}
+
 
 class TableError(Exception):
     pass
@@ -59,8 +62,11 @@ def table_lines(rows, table):
         value = f"{worst} {unit}".strip()
         limit = f"{limit} {unit}".strip()
         bench = row["figure"].split(".")[0]
+        source = SOURCES.get(bench, "extracted")
+        if row["name"] in CONDITIONS:
+            source += f", {CONDITIONS[row['name']]}"
         out.append(f"| {row['name']} | {row['figure'].replace('$core', 'rinda_buf')} | {limit} | "
-                   f"{value} ({where}{spread}) | {SOURCES.get(bench, 'extracted')} | {status} |")
+                   f"{value} ({where}{spread}) | {source} | {status} |")
     return out
 
 

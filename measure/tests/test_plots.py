@@ -294,6 +294,19 @@ def test_build_known_table(tmp_path, monkeypatch):
     assert "     - not run\n     - not run\n     - not run\n     - model\n     - not measured yet" in text
 
 
+def test_build_note_follows_its_own_group_only(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "GROUPS", GROUPS)
+    monkeypatch.setattr(tables, "NOTES", {"Drive": "A note on drive."})
+    run = _run_folder(tmp_path, VALUES, ITEMS, NOTES, bench_cells={"slice": EXTRACTED})
+    _, status = tables.read_report(os.path.join(run, "report.json"))
+    values = tables.read_values(os.path.join(run, "spec", "values.csv"))
+    lines = tables.build({"slice": (CONFIG, values, status, run)}, {"gray_inl"})
+    assert lines.count("A note on drive.") == 1
+    # after the drive table's last cell and before the next group's title
+    at = lines.index("A note on drive.")
+    assert lines[at - 2] == "     - met (stretch)" and lines.index("Gray") > at
+
+
 def test_build_fails_on_missing_row_or_stale_option(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "GROUPS", GROUPS)
     run = _run_folder(tmp_path, VALUES[:-1], ITEMS, NOTES, bench_cells={"slice": EXTRACTED})

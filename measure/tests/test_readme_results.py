@@ -30,6 +30,17 @@ def test_known_rows(tmp_path):
     assert lines[4] == "| settle | slice.settle_us | at most 1.8 us | 2.1 us (tt) | extracted | missed (stretch) |"
 
 
+def test_condition_follows_its_row_only(tmp_path):
+    rows = [{"name": "rejection_ends", "figure": "psrr_ends.psrr_db", "about": "ends"},
+            {"name": "rejection", "figure": "psrr.psrr_db", "about": "mid"}]
+    table = _table(tmp_path / "table.md", [
+        "| ends | at least 34 | 36.219 | dB | ff_hot code=1023 vdd=4.5 | 36.219 | 50.51 | met on the schematic |",
+        "| mid | at least 34 | 57.0 | dB | ff_hot | 57.0 | 58.3 | met on the schematic |"])
+    lines = rr.table_lines(rows, table)
+    assert lines[2].endswith("| extracted, one buffer on the bias lines | met |")
+    assert lines[3].endswith("| extracted | met |")
+
+
 def test_row_missing_from_the_run_fails(tmp_path):
     table = _table(tmp_path / "table.md", [
         "| model INL | at most 1 | 0.6 | LSB | tt | 0.1 | 0.6 | met on the schematic |"])

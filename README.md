@@ -105,7 +105,7 @@ corners itself with a 5% derate.
 | asleep_forward | ramp_asleep.asleep_fwd_mv | at most 300 mV | 291.7 mV (ff_hot; 253.13 to 291.7) | extracted | met |
 | asleep_backfeed | ramp_asleep.asleep_vdda_sink_ua | at most 1 uA | 7.7654e-05 uA (ff_hot; 1.7714e-05 to 7.7654e-05) | extracted | met |
 | dac_dc | dacdc.dc_own_err_mv | at most 1 mV | 0.77071 mV (ff_hot; 0.41604 to 0.77071) | schematic | met |
-| rejection_ends | psrr_ends.psrr_db | at least 34 dB | 36.219 dB (ff_hot code=1023 vdd=4.5; 36.219 to 50.51) | extracted | met |
+| rejection_ends | psrr_ends.psrr_db | at least 34 dB | 36.219 dB (ff_hot code=1023 vdd=4.5; 36.219 to 50.51) | extracted, one buffer on the bias lines | met |
 | uniformity_extremes | chain.mid_dev_mv | at least -24, at most 24 mV | -15.477 mV (ss_cold, 3sigma of 30 samples; -15.477 to 12.352) | extracted | met |
 | hold_droop | hold.droop_mv | at most 0.5 mV | 0.472 mV (ff_hot temp=105; 0.195 to 0.472) | extracted | met |
 | rejection_ripple | ripple.ripple_psrr_db | at least 34 dB | 56.994 dB (ff_hot) | extracted | met |
@@ -124,6 +124,9 @@ corners itself with a 5% derate.
 | dac_select_ends | dacsel.sel_end_mv | at most 0.5 mV | 0.31039 mV (ff_hot; 0.13937 to 0.31039) | schematic | met |
 | logic_with_block_runs | seq_blocks.failures | at most 0 | 0 (tt) | model from block runs | met |
 | hold_kick | kick.kick_mv | at most 0.8 mV | 1.731 mV (ss_cold temp=105; 0.362 to 1.731) | extracted | missed, pending |
+
+With all four buffers on the bias lines the whole slice falls below 34 dB at code 1023,
+ff_hot, VDDA 4.5 V (rejection_ends holds one buffer on them).
 
 The planted faults, each caught in that run: two sub-string taps of the DAC transposed
 (`tests/faults/dac_substring_taps_swapped.patch`, fails gray_monotonic_nominal through the
