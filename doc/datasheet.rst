@@ -143,6 +143,11 @@ Operating conditions
      - 20
      -
      - MHz
+   * - clock high time (duty cycle 48 to 52%)
+     - 24
+     - 25
+     - 26
+     - ns
    * - line period (109 clocks)
      - 5.45
      -

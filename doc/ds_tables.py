@@ -112,6 +112,11 @@ GROUPS = [
          "one slot, held-node pedestal after the two-step opening, -40 and 105 C"),
         (SLICE, "sh_pedestal_inputs", "sh_pedestal_inputs",
          "sample gate fed through 2 kohm, five codes and 1.2 to 1.6 V, VDDA 4.5 and 5.5 V"),
+        (SLICE, "sample_race", "sample_race",
+         "code 512 held, next code after samp's opening at the SDC's and clock's worst edges, "
+         "far end, -40 and 105 C"),
+        (SLICE, "sample_race_margin", "sample_race_margin",
+         "the same slots, fine gate off to the next code moving dac_out"),
         (SLICE, "hold_droop", "hold_droop",
          "held node over one line without a sample, -40 and 105 C"),
         (SLICE, "ls_delay", "ls_delay",
