@@ -42,7 +42,7 @@ bench: cosim gds
 
 # crossings of the specification's ranges, outside CI; logs in build/crossings
 CROSSINGS := bench/crossings.toml
-CROSS_BENCHES := dacstep shped loop bias lsdelay
+CROSS_BENCHES := dacstep shped loop bias lsdelay race
 
 crossings: cosim gds
 	mkdir -p build/crossings

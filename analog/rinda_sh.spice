@@ -80,8 +80,10 @@ XJ6n gdmp m5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 p
 XJ6p gdmp m5 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * fine-gate delay, about 120 kohm into 0.2 pF
-* The fine gate opens 19 to 20 ns after the main gate, before the next code reaches dac_out
-* 25 ns after samp falls.
+* The fine gate opens 15.5 ns (ff, -40 C, 5.5 V) to 23.3 ns (ss, 105 C, 4.5 V, high
+* passives) after the main gate. rinda_dac holds each code line back behind a delay of the
+* same resistor and capacitor, so at the sequencer's worst edges the next code moves dac_out
+* 2.7 ns or more after this gate is off (race bench, ss, -40 C).
 XRd  samp sd vss sky130_fd_pr__res_high_po w=0.35 l=130
 XCd  sd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * inverter on the slow sd

@@ -7,7 +7,7 @@ RINDA race bench: the sample gate's opening behind the dac lines against the nex
 * flow/rinda_seq.sdc and the datasheet's operating conditions). Every line passes through
 * its own sky130_fd_sc_hd__buf_2 and shifter, so their cell delays match. The far end is
 * read 2.5 us after its output switch closes.
-.param smax=10n thigh=24n dmin=0n
+.param smax=4n thigh=24n dmin=0n
 
 .include $ROOT/bench/panel.spice
 

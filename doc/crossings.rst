@@ -5,8 +5,8 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 ranges that no locked corner covers. The configuration ``bench/crossings.toml`` includes the
 project's sign-off configuration and adds two corners, tt_rlow and tt_rhigh (tt, 5.0 V,
 27 C, VDDD 1.8 V, with low and with high resistors and capacitors). ``make crossings`` runs
-every case below. All figures come from the schematic, except the loop bench's, which
-simulates the drawn buffer as extracted.
+every case below. All figures come from the schematic, except the loop and race benches', which
+simulate the drawn buffer as extracted.
 
 =================  ==================================  ============================
 crossing           corner and options                  what it stresses
@@ -19,8 +19,9 @@ tt, high passives  ``--corner tt_rhigh``               passives against transist
 =================  ==================================  ============================
 
 A row's own ``at`` still applies to the names that the command does not set. So lsdelay and
-shped also run at VDDA 4.5 and 5.5 V where only the temperature is set, and dacstep at -40
-and 105 C where only VDDA is set. The command is ``signoff sim bench/crossings.toml BENCH``
+shped also run at VDDA 4.5 and 5.5 V where only the temperature is set, dacstep at -40
+and 105 C where only VDDA is set, and race at 105 C in every case (its slow, cold, 5.5 V
+column is slow, hot, 5.5 V). The command is ``signoff sim bench/crossings.toml BENCH``
 with the options above.
 
 Results
@@ -38,17 +39,22 @@ rinda_bias  bias     vbp, uA       3.90       5.31               4.74           
 rinda_bias  bias     start, us     0.11       0.06               0.10              0.08              0.08
 rinda_buf   loop     PM, deg       57.8       68.4               53.7              55.7              61.0
 rinda_sh    shped    pedestal, mV  0.79       1.18               0.77              1.06              0.87
-rinda_dac   dacstep  pedestal, mV  0.75       0.63               1.43              1.00              0.64
-rinda_dac   dacstep  residue, mV   0.099      0.059              0.069             0.018             0.061
+rinda_dac   dacstep  pedestal, mV  0.72       0.64               1.13              0.97              0.62
+rinda_dac   dacstep  residue, mV   0.353      0.163              0.014             0.015             0.179
+rinda_sh    race     far end, mV   0.95       0.78               1.23              1.03              0.83
+rinda_sh    race     margin, ns    3.24       3.78               7.26              7.82              3.60
 ==========  =======  ============  =========  =================  ================  ================  =================
 
-Every row is met at every crossing. The shped and dacstep rows come from the rinda_sh with
+Every row is met at every crossing. The dacstep and race rows come from the rinda_dac with
+its code delay and the SDC that holds samp to 4 ns (DAC notes, Sample gate against the next
+code). The shped rows come from the rinda_sh with
 the rail bypass held on until after the opening and the fine pMOS dummy at W 1.7 (DAC,
 sample gate, level shifter and bias, section Hold droop). With the earlier rinda_sh, shped read 1.27 /
 1.63 / 1.04 / 1.58 / 1.34 mV, in the order of the table, and missed 1.5 mV at code 1023 at
 slow, cold, 5.5 V and at tt with low passives. The dacstep pedestal read 0.63 / 0.78 / 1.12 /
 1.05 / 1.15 mV and the residue 0.121 / 0.059 / 0.077 / 0.014 / 0.038 mV. The pedestal at
-fast, hot, 4.5 V is now -1.43 mV at code 768 (105 C), the closest figure to its 1.5 mV row.
+fast, hot, 4.5 V, 1.13 mV at 105 C, is the closest figure to its 1.5 mV row, and the
+residue at slow, hot, 0.353 mV, the closest to its 0.5 mV.
 
 The bias rows come from the rinda_bias with the cascoded vbn line. The first rinda_bias read
 6.49 uA on the vbn line at slow, cold, 5.5 V, because the pMOS copy that feeds the vbn diode

@@ -22,10 +22,11 @@ Block diagram
      25 x rinda_ls    1.8 V to VDDA level shifters, true and complement
            |                       |                           |
      rinda_bias              rinda_dac                    4 x rinda_buf
-     bias lines vbn, vbp     VREFH, VREFL, 64 x R         inp <- hold k
-     start-up, power-down    6-bit ROM -> VH, VL          class-AB, Miller
-                             16 x R sub-string            out_a k -> col(2k-1)
-                             4-bit ROM -> dac_out         out_b k -> col(2k)
+     bias lines vbn, vbp     code delay, 20 RC lines      inp <- hold k
+     start-up, power-down    VREFH, VREFL, 64 x R         class-AB, Miller
+                             6-bit ROM -> VH, VL          out_a k -> col(2k-1)
+                             16 x R sub-string            out_b k -> col(2k)
+                             4-bit ROM -> dac_out
                                     |
                              4 x rinda_sh  sample gate and 0.5 pF hold
                                     capacitor -> hold k
@@ -205,7 +206,9 @@ at (n + 0.5) x 50 ns. In each slot the code of one column is put on the DAC, and
 sample gate and output switch close on the same falling edge. The sample gate opens
 1.5 clocks later, 0.5 clock before the next code reaches the DAC, which leaves a 75 ns
 sampling window. Slots a_1 to a_4 serve the odd columns and slots b_1 to b_4 the even
-ones.
+ones. The times are for a 50% duty cycle; the window is shown for a clock high time of 24
+to 26 ns (Operating conditions), over which it is 74 to 76 ns and the sample gate is fully
+open before the next code moves the DAC's output.
 
 .. list-table::
    :header-rows: 1

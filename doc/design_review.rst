@@ -487,3 +487,22 @@ with the compact redraw; their rows hold_kick and float_step stand in signoff/pe
      - costs margin
      - Open: the compact redraw, aiming at 25,000 um2 or less.
      - core_area, couplings, loop.
+
+Review of the sequencer's output timing
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - SDC let samp lag code 10 ns; at ss, 105 C the fine gate met it (87 mV at
+       2 ns).
+     - blocks drive
+     - samp within 4 ns; tracking code delay in rinda_dac; clock high 24-26 ns.
+     - ``race``: sample_race, sample_race_margin.

@@ -46,6 +46,11 @@ rinda_dac
    * - 4-bit selector
      - transmission gates, nMOS W 4, pMOS W 8, 2 high
      -
+   * - Code delay
+     - one stage a code line: res_high_po w 0.35 l 70 into cap_mim_m3_1 7 x 7, an inverter
+       (W 1 / 2.5) and a driver (W 2 / 4)
+     - a new code after every fine gate is off, tracking rinda_sh's delay (Sample gate
+       against the next code)
    * - Bit-line drivers
      - a NAND2 (active-low line) and an inverter (active-high line) a line, on VDDA
      - an a-line drives 24 gates (about 0.25 pF) in a few ns at ss, 105 C
@@ -179,8 +184,10 @@ edge, after samp falls     ss, 105 C, 4.5 V      ff, -40 C, 5.5 V
 main gate off to dummy on  6.85 ns n, 6.21 ns p  2.93 ns n, 2.55 ns p
 fine nMOS off              23.5 ns               15.7 ns
 fine gate off to dummy on  1.78 ns n, 1.69 ns p  0.72 ns n, 0.77 ns p
-next code at dac_out       25 ns                 25 ns
 =========================  ====================  ====================
+
+The next code moves dac_out no sooner than 2.7 ns after the fine gate is off (Sample gate
+against the next code).
 
 Note that the fine dummies turn on 0.72-0.77 ns after their device at ff, -40 C, 5.5 V
 (0.86-0.98 ns between 50% points), short of 1 ns. They were not changed.
@@ -202,6 +209,64 @@ vf - VDDA at 100 ns          +0.43 mV                +2.23 mV
 ===========================  ======================  ======================
 
 The fine pMOS dummy now turns on 0.80 ns after its device at ff, -40 C (50% points).
+
+Sample gate against the next code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+samp opens on a rising edge and the next code is set on the falling edge after it, while
+the fine gate stays closed for 15.5 to 23.3 ns after the main gate. The room between the
+two is set by samp's lag behind the dac lines at the sequencer's pins, the clock's high
+time and the code's own path into dac_out:
+
+- the sequencer's SDC holds samp to 4 ns after either edge, and the dac lines may change
+  from 0 ns after theirs; the routed block puts samp at 3.61 ns at slow and the dac lines
+  at 0.82 ns at fast at the earliest (Sequencer logic, Flow);
+- the datasheet gives the clock's high time as 24 to 26 ns;
+- rinda_dac holds each code line back behind one stage of res_high_po into cap_mim_m3_1
+  (rinda_dac_dly), the same kinds as the fine-gate delay, so the two move together over
+  the passives' corners and temperature.
+
+The race bench (``bench/race.sp``) holds code 512 on one gate and sets 1023, then 0, with
+samp's opening 4 ns after its rising edge and the dac lines at the falling edge 24 ns
+after that edge, every line through its own buf_2 and shifter, with the DAC, its four
+gates and the extracted buffer on its two columns. It prints the far end 2.5 us after the
+output switch closes (row sample_race, 10 mV), and the time from the fine gate off (the
+later of its two devices at half VDDA) to dac_out leaving a band of 20 mV about its level
+(row sample_race_margin, 2 ns). The band is wider than the fine gate's own kick on
+dac_out (9.2 mV in a waveform at ss, 105 C) and far narrower than the code's first swing
+(several hundred mV within a nanosecond). Both rows run at ss_cold, 4.5 V with high
+passives, at -40 and 105 C: the fine gate turns off about as late at both ends, and the
+code delay is shortest cold, so -40 C has the least margin.
+``measure/tests/test_race_timing.py`` holds the bench's three edges to the SDC and the
+datasheet. Runs of the race bench on the schematic of every block but the
+extracted buffer (``signoff sim``, the tt cases with low and high passives through
+``bench/crossings.toml``):
+
+=============================  =======  ==========  ===========  ==========  ==========
+case                           far end  margin      fine gate    code moves  fine after
+                               mV       ns          off, ns      dac_out,    main, ns
+                                                                 ns
+=============================  =======  ==========  ===========  ==========  ==========
+ss_cold (the rows, -40 C)      0.569    2.76        24.61        7.39        23.07
+ss_cold at 105 C (the rows)    0.946    3.24        25.03        8.28        23.34
+ss_cold at -40 C, VDDA 5.5 V   0.566    3.93        23.72        7.67        22.24
+ss_cold at 105 C, VDDA 5.5 V   0.777    3.78        24.37        8.15        22.77
+ff_hot at VDDA 4.5 V           1.229    7.26        17.92        5.17        16.69
+ff_hot at -40 C                0.931    8.21        16.44        4.65        15.52
+tt, low passives, 105 C        1.031    7.82        17.33        5.16        16.01
+tt, high passives, 105 C       0.829    3.60        24.85        8.45        23.48
+tt, high passives, -40 C       0.587    3.36        24.20        7.57        23.05
+tt, low passives, -40 C        0.681    8.22        16.39        4.61        15.27
+tt at -40 C                    0.627    5.45        20.55        6.00        19.41
+ff_hot at 105 C                0.936    7.69        17.44        5.12        16.30
+=============================  =======  ==========  ===========  ==========  ==========
+
+The fine gate's time is from samp falling at the slice's pin, the code's from the code at
+the pins (both ways; the earlier is given), and the margin is the smaller of the two
+slots. With the shipped edges of the earlier SDC (samp 10 ns late) the same bench read
+1,775 mV at ss, 105 C; with samp and the code lines leaving together and no code delay,
+0.89 mV with 0.67 ns of margin. The main-gate dummies turn on 2.6 to 6.4 ns after their
+devices in these runs.
 
 Sample pedestal
 ~~~~~~~~~~~~~~~
@@ -516,6 +581,22 @@ Design failures
     10.30 / 10.31 / 10.31 us at ss_cold / tt / ff_hot; hold at ff_hot 0.279 / 0.473 mV and
     dacstep pedestal at ff_hot, -40 C 0.99 mV are unchanged (``signoff sim`` of each bench).
 
+17. **The next code reached dac_out while the fine gate was still closed.** At ss, 105 C,
+    4.5 V with high passives the fine gate turned off 24.5 ns after samp fell at the slice's
+    pin, and a code set half a clock after samp's opening moved dac_out 25.2 ns after it
+    when both left the sequencer together, while the SDC let samp lag the dac lines by up
+    to 10 ns. The race bench read 1,775 mV at the far end with that lag. Attempts: (a) a
+    shorter fine-gate delay (R_d 85 um), with main-dummy chains at L 4 and the fine nMOS
+    dummy at W 0.85 to hold the pedestal rows, gave 2.6 ns of margin but took hold_kick at
+    ff, 105 C from 0.668 to 1.415 mV, since the buffer is less settled when the fine gate
+    turns off; a 3 ns floor on the dac lines in the SDC stopped at 2.5 ns after the flow's
+    50 hold buffers (a 2 ns floor was met). Not kept. (b) A code delay in rinda_dac of 100 um into 7 x 7 um
+    with samp held to 4.5 ns: the residue at ss, 105 C rose to 0.646 mV against 0.5 mV. Not
+    kept. Fix: samp held to 4 ns, the code delay at 70 um with its inverter's threshold
+    centred (W 2.5 pMOS), and the clock's high time given as 24 to 26 ns: at ss_cold,
+    margin 2.76 / 3.24 ns and far end 0.569 / 0.946 mV (-40 / 105 C), residue 0.353 mV at
+    105 C (Sample gate against the next code).
+
 Runs
 ----
 
@@ -523,13 +604,17 @@ Every run is ``signoff sim`` of the project's configuration with this block's ro
 at the corner named, on the schematic of these blocks. Every bench that holds a rinda_buf
 simulates the drawn one, extracted. Runs marked current use the present rinda_sh (bypass
 after gdn, fine pMOS dummy W 1.7) and rinda_bias (cascoded vbn line), and runs marked
-earlier use the versions before them. The two slice runs differ only in rinda_sh. Both miss
+earlier use the versions before them. Runs marked code del also use the present rinda_dac
+with its code delay (its figures are the worst of tt / ss_cold / ff_hot); the other runs use
+rinda_dac without it. The two slice runs differ only in rinda_sh. Both miss
 the drive row at the slow-hot crossing on column 8's rise to code 1023 (line 2), the same
 event as failure 9, so the miss does not come from the main-gate dummies.
 
 ========================================  ========  ====================================================================
 run                                       versions  figures
 ========================================  ========  ====================================================================
+dacstep, three corners, -40 and 105 C     code del  residue 0.037 / 0.353 / 0.007 mV, pedestal 0.620 / 0.828 / 0.909 mV
+race, ss_cold and ff_hot, both ends       code del  Sample gate against the next code table
 hold, three corners, -40 and 105 C        current   Hold droop table
 dacstep, three corners, -40 and 105 C     current   Hold droop table
 shped, three corners, VDDA 4.5 and 5.5 V  current   Pedestal from a resistive source table

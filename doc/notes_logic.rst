@@ -123,12 +123,16 @@ rst_n, en                false paths (asynchronous, each has its synchroniser)
 load, code               0 to 10 ns after the falling edge, driven by buf_2
 outputs                  50 fF each, valid within 10 ns of the rising or falling
                          edge that moves them (output delay 15 ns to both edges)
+samp                     within 4 ns of either edge (output delay 21 ns)
 =======================  ======================================================
 
 The two corners are the kit's nearest views to VDDD's ends. On the routed block the ss
-and ff views at 100 C gave 0.02 to 0.6 ns more slack than these cold ones. The output
-budget keeps the order of the switches at the shifters: an opening plus the shifter's own
-10 ns still lands before the code change half a clock later.
+and ff views at 100 C gave 0.02 to 0.6 ns more slack than these cold ones. samp's 4 ns
+bound puts the sample gate's opening at least 20 ns before the next code at the pins, with
+the dac lines as early as their 0 ns minimum allows and the clock's shortest high time,
+24 ns (datasheet, Operating conditions). The race bench runs those edges against
+rinda_sh's fine gate and rinda_dac's code delay (DAC notes, Sample gate against the next
+code). The other outputs keep the 10 ns bound.
 
 The script takes slack from the flow's metrics after RCX extraction
 (``finish__timing__setup__ws`` and ``finish__timing__hold__ws`` in ``6_report.json``, the
@@ -139,19 +143,17 @@ missing report or line stops the script with no figure.
 =========================  ==============  ====================================================
 figure                     value           worst path
 =========================  ==============  ====================================================
-setup_slack_ns             6.232           slow: out_a[3], rising edge to the falling-edge
-                                           capture, 3.77 ns of its 10 ns
-hold_slack_ns              0.150           fast: removal of b_o[0]'s clear from the reset
-                                           synchroniser
-violations                 0               0 DRC markers after 5 router iterations, 0 antenna
+setup_slack_ns             0.386           slow: samp[1] from its open toggle, rising edge to
+                                           its 4 ns bound, 3.61 ns
+hold_slack_ns              0.192           fast: the reset synchroniser, rst_s1 to rrst_n
+violations                 0               0 DRC markers, 0 antenna
 =========================  ==============  ====================================================
 
-These come from ``signoff sim CONFIG flow`` (routed layout with RCX parasitics), 213 s
-wall and 214 s CPU on the one core that nproc reports under signoff. ``bash
-flow/run_flow.sh`` gave the same figures in 170 s wall and 235 s CPU on 2 cores. The block
-has 138 flip-flops and 8,640 um2 of cells on a 19,680 um2 die. An OpenSTA session on
-``6_final.odb`` and its SPEF gave the same slacks per corner, and 6.41 and 0.19 ns without
-the derate.
+These come from ``bash flow/run_flow.sh`` (routed layout with RCX parasitics), 160 s wall
+and 214 s CPU on 2 cores; the README's table gives the CI run's. The block has 138
+flip-flops and 8,668 um2 of cells on a 19,680 um2 die. An OpenSTA session on the final
+netlist and SPEF with the derate put samp's latest arrival at 3.61 ns (slow) and the dac
+lines' earliest at 0.82 ns (fast) after their edges.
 
 Design failures
 ---------------

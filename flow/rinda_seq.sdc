@@ -14,11 +14,17 @@ set_input_delay -clock clk -clock_fall -max 10 [get_ports {load code[*]}]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports {load code[*]}]
 
 # Every output must reach its level shifter (about 30 fF, with its wire 50 fF) within
-# 10 ns of the edge that moves it, so with the shifter's own 10 ns an opening still lands
-# before the code change half a clock later. Openings come on rising and closings on
-# falling edges, so both edges capture.
+# 10 ns of the edge that moves it. Openings come on rising and closings on falling
+# edges, so both edges capture.
 set_load 0.05 [all_outputs]
 set_output_delay -clock clk -max 15 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 set_output_delay -clock clk -clock_fall -max 15 -add_delay [all_outputs]
 set_output_delay -clock clk -clock_fall -min 0 -add_delay [all_outputs]
+
+# samp opens on a rising edge and the next code follows on the falling edge after it, so
+# samp's opening reaches its pin within 4 ns of its edge: with the dac lines as early as
+# 0 ns after theirs and the clock's shortest high time (24 ns), samp then opens at least
+# 20 ns before the code changes at the pins (the race bench runs those edges).
+set_output_delay -clock clk -max 21 -add_delay [get_ports {samp[*]}]
+set_output_delay -clock clk -clock_fall -max 21 -add_delay [get_ports {samp[*]}]

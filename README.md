@@ -30,10 +30,11 @@ a reset test and an OpenROAD flow on sky130_fd_sc_hd. The datasheet is
   25 x rinda_ls   1.8 V -> VDDA level shifters, true and complement
         |                      |                            |
   rinda_bias            rinda_dac                      4 x rinda_buf
-  threshold-referenced  VREFH -[pMOS switch]- 64 x R    inp <- hold k
-  loop, start-up,       6-bit ROM -> VH, VL             class-AB, Miller
-  power-down            16 x R sub-string, current-fed  out_a k -> column 2k-1
-  -> vbn, vbp           4-bit ROM -> dac_out            out_b k -> column 2k
+  threshold-referenced  code delay, 20 RC lines         inp <- hold k
+  loop, start-up,       VREFH -[pMOS switch]- 64 x R    class-AB, Miller
+  power-down            6-bit ROM -> VH, VL             out_a k -> column 2k-1
+  -> vbn, vbp           16 x R sub-string, current-fed  out_b k -> column 2k
+                        4-bit ROM -> dac_out
                                |
                         4 x rinda_sh  (main gate, 1/5 fine gate, dummies,
                         ordered drivers, C_H 0.5 pF) -> hold k
@@ -44,7 +45,7 @@ a reset test and an OpenROAD flow on sky130_fd_sc_hd. The datasheet is
 | rinda_seq | rtl/rinda_seq.sv | hold latch, slot schedule, wake and sleep phases |
 | rinda_ls | analog/rinda_ls.spice | 1.8 V to VDDA cross-coupled level shifter |
 | rinda_bias | analog/rinda_bias.spice | self-biased current reference, start-up, power-down |
-| rinda_dac | analog/rinda_dac.spice | 64-segment string, ROM selectors, current-fed sub-string |
+| rinda_dac | analog/rinda_dac.spice | 64-segment string, ROM selectors, current-fed sub-string, a code delay that tracks rinda_sh's fine gate |
 | rinda_sh | analog/rinda_sh.spice | two-step sample gate, dummies, filtered drivers, C_H |
 | rinda_buf | analog/rinda_buf.spice, layout/rinda_buf.py | rail-to-rail class-AB buffer, two output switches; drawn and extracted |
 | slice | analog/rinda_slice.spice | the eight-column slice with estimated wires between the blocks (benches include it) |
