@@ -12,7 +12,7 @@ XMp  dac_out gmp hold vrefh   sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as
 
 * main-gate dummies, half size, on 2.5 ns or more after the main gate is off
 * They take back the main gate's charge on the hold side, so the fine gate and the DAC's
-* output resistance do not have to drain it within the 20 ns the fine gate waits.
+* output resistance do not have to drain it within the 15.5 ns or more the fine gate waits.
 XMdmn hold gdmn hold vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdmp hold gdmp hold vrefh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

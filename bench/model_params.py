@@ -10,7 +10,8 @@ line, and prints nothing to stdout, so its caller's figures stay its own.
 
   python3 bench/model_params.py                 DAC and sample gate
   python3 bench/model_params.py --buffer        also the buffer's settled transfer, its
-                                                output switch and the column's dynamics
+                                                output switch, the column's dynamics and
+                                                the DAC's code delay
   python3 bench/model_params.py --short-dac     the DAC at seven codes U, end offsets linear
                                                 between them
   python3 bench/model_params.py --out FILE      parameter file (default SIGNOFF_DIR/params.txt)
@@ -54,6 +55,14 @@ DYNAMICS_SAMPLE = 75e-9
 DYNAMICS_CLOSED = 50.5 * 50e-9
 DYNAMICS_HELD = 2.5e-6          # held node and settled far end read this long after closing
 DYNAMICS_AFTER_OPEN = 3.5 * 50e-9   # floating far end read this long after out_a opens
+
+# code delay: one code line through its shifter and rinda_dac's delay stage, each stage
+# loaded as by the predecoder gates it drives (four gates, about 50 fF); the input rises at
+# CODE_RISE and falls at CODE_FALL
+CODE_RISE = 20e-9
+CODE_FALL = 120e-9
+CODE_STOP = 220e-9
+CODE_LOAD = "50f"
 
 # slew of the buffer output between these levels on the full-scale rise and fall, each
 # interval's rate placed at its middle
@@ -310,6 +319,46 @@ def dynamics_deck(env):
               "wrdata dynamics.dat v(din) v(hold1) v(fara) v(outa) v(vo)",
               "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def code_delay_deck(env):
+    lines = deck_head("RINDA code-delay block run: a code line through its shifter and rinda_dac_dly", env)
+    lines += ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}",
+              f"Vc cs 0 pwl(0 0 {CODE_RISE:.4e} 0 {CODE_RISE + 0.1e-9:.4e} {{vddd}} "
+              f"{CODE_FALL:.4e} {{vddd}} {CODE_FALL + 0.1e-9:.4e} 0)",
+              "Rc cs c 100",
+              "Xls c vddd vdda 0 d db rinda_ls",
+              "Xq d dq vdda 0 rinda_dac_dly", "Xqb db dqb vdda 0 rinda_dac_dly",
+              f"Cq dq 0 {CODE_LOAD}", f"Cqb dqb 0 {CODE_LOAD}",
+              ".option reltol=1e-4",
+              ".control", "save c dq dqb", f"tran 0.02n {CODE_STOP:.4e}",
+              "wrdata codedelay.dat v(c) v(dq) v(dqb)",
+              "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def code_delay_params(workdir):
+    """Mean time from the code line at its shifter's input (half its swing) to the two
+    delayed lines (half theirs), over both edges of both lines."""
+    cols = read_table(os.path.join(workdir, "codedelay.dat"), ["time", "v(c)", "v(dq)", "v(dqb)"])
+    time, c, dq, dqb = cols["time"], cols["v(c)"], cols["v(dq)"], cols["v(dqb)"]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise ParamError("codedelay.dat: time is not monotonic")
+    if time[-1] < CODE_STOP * 0.99:
+        raise ParamError("codedelay.dat does not reach the end of the run")
+    half_in, half_out = max(c) / 2, max(max(dq), max(dqb)) / 2
+    if half_in <= 0.5 or half_out <= 1.5:
+        raise ParamError("codedelay.dat: the lines do not swing")
+    neg = lambda v: [-x for x in v]
+    t_rise = crossing(time, c, 0, CODE_FALL, half_in)
+    t_fall = crossing(time, neg(c), CODE_FALL - 1e-9, CODE_STOP, -half_in)
+    delays = [crossing(time, dq, t_rise, CODE_FALL, half_out) - t_rise,
+              crossing(time, neg(dqb), t_rise, CODE_FALL, -half_out) - t_rise,
+              crossing(time, neg(dq), t_fall, CODE_STOP, -half_out) - t_fall,
+              crossing(time, dqb, t_fall, CODE_STOP, half_out) - t_fall]
+    if not all(0 < d < 50e-9 for d in delays):
+        raise ParamError(f"code delay out of range: {[f'{d:.3e}' for d in delays]}")
+    return sum(delays) / len(delays)
 
 
 def slew_table(time, vo, tc, rising):
@@ -579,7 +628,8 @@ def interp(x, xs, ys):
     return ys[-1]
 
 
-def write_params(path, env, taps, ratios, ends, pedestal, buffer, dynamics=None, switch=None):
+def write_params(path, env, taps, ratios, ends, pedestal, buffer, dynamics=None, switch=None,
+                 code_delay=None):
     lines = [f"# {env.get('SIGNOFF_CORNER', '?')} seed {env.get('SIGNOFF_SEED') or 'none'}"]
     lines += [f"tap {k} {v:.10e}" for k, v in enumerate(taps)]
     lines += [f"ratio {k} {r:.10e}" for k, r in enumerate(ratios)]
@@ -610,6 +660,8 @@ def write_params(path, env, taps, ratios, ends, pedestal, buffer, dynamics=None,
         for k, (level, step) in enumerate(dynamics["open_step"]):
             lines.append(f"open_step_in {k} {level:.10e}")
             lines.append(f"open_step {k} {step:.10e}")
+    if code_delay is not None:
+        lines.append(f"code_delay {code_delay:.10e}")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -642,15 +694,17 @@ def main(argv=None):
         taps, ratios, ends = dac_params(workdir, codes)
         seconds["pedestal"] = run_deck(workdir, "pedestal", pedestal_deck(env))
         pedestal = pedestal_params(workdir)
-        buffer = dynamics = switch = None
+        buffer = dynamics = switch = code_delay = None
         if a.buffer:
+            seconds["code_delay"] = run_deck(workdir, "codedelay", code_delay_deck(env))
+            code_delay = code_delay_params(workdir)
             seconds["buffer"] = run_deck(workdir, "buffer", buffer_deck(env))
             buffer = buffer_params(workdir)
             seconds["switch"] = run_deck(workdir, "switch", switch_deck(env))
             switch = switch_params(workdir)
             seconds["dynamics"] = run_deck(workdir, "dynamics", dynamics_deck(env))
             dynamics = dynamics_params(workdir, pedestal)
-        write_params(out, env, taps, ratios, ends, pedestal, buffer, dynamics, switch)
+        write_params(out, env, taps, ratios, ends, pedestal, buffer, dynamics, switch, code_delay)
     except (ParamError, OSError) as e:
         print(f"model_params: error: {e}", file=sys.stderr)
         return 1

@@ -281,6 +281,11 @@ The end-code rows added 24.4 CPU-minutes. On the loaded machine the slice ran 87
 corner, against 368 to 375 s in the run of 68e77b2, so the CPU figure itself grows with the
 load.
 
+The closing CI run of commit 4a4f78d took 37 minutes and 266.3 CPU-minutes over 571 runs.
+The race bench added 2.5 CPU-minutes and its planted fault 2.3 (faults phase 143 s). The
+gray bench rose from 61.7 to 73.9 CPU-minutes with the 20 code-delay stages in the DAC's
+operating points, and the slice ran 923 to 961 s a corner.
+
 Design failures
 ---------------
 
@@ -292,8 +297,8 @@ Design failures
    source still reached the node through it, and code 1023 was held at 4.144 V. With the
    real DAC the next code comes after the shifter and bit-line delays and rises with the
    DAC's own settling, and the held error is -1.4 mV. Fix: the hold bench runs the real
-   DAC. Note that at this crossing the fine gate opens only a few ns before the real DAC's
-   output starts to move.
+   DAC. At this crossing rinda_dac's code delay now keeps the next code off dac_out until
+   3.2 ns after the fine gate has opened (DAC notes, Sample gate against the next code).
 2. **A harmonic leaked into the ripple amplitude.** The first fit of ``measure/ripple.py``
    had a quadratic baseline and the tone alone. A second harmonic of ten times the tone's
    size moved the amplitude by 14%, because a harmonic is not orthogonal to the baseline

@@ -154,7 +154,7 @@ One sample gate and hold capacitor sits at each buffer input, and all four share
      - on 2.5 ns or more after the main gate is off
    * - Fine gate
      - nMOS W 1.6, pMOS W 3.2
-     - opens 19-20 ns after the main gate
+     - opens 15.5 to 23.3 ns after the main gate (ff, -40 C, 5.5 V to ss, 105 C, 4.5 V)
    * - Fine-gate dummies
      - nMOS W 0.8, pMOS W 1.7
      - three long-L stages after the fine gate
@@ -173,7 +173,7 @@ those pull-ups draw comes from VDDA and vf does not drift during the line (Hold 
 When samp falls the gate opens in a fixed order. Both main devices turn off within one
 stage, and their charge drains back into the DAC through the still-closed fine gate. The
 main-gate dummies turn on and take back most of the main gate's charge on the hold side.
-The fine gate turns off about 20 ns later, behind an RC delay of about 120 kohm and 0.2 pF,
+The fine gate turns off 15.5 to 23.3 ns later, behind an RC delay of about 120 kohm and 0.2 pF,
 and its dummies turn on last. Hand runs of the dacstep deck (code 0 for the nMOS side, 1023
 for the pMOS side, edges taken where each device crosses its threshold against the held
 voltage) gave:

@@ -125,11 +125,12 @@ name, a gap in a table, a value that is not a number, or a missing tap or ratio 
 simulation with ``$fatal``. Taps and ratios need not rise, so that a DAC that is not
 monotonic reaches the gray rows as a figure.
 
-The buffer's part (buffer, slew, switch, kick and opening-step tables and ``buffer_tau``)
-is all or nothing: a file with part of it stops the simulation. A file with none of it
+The buffer's part (buffer, slew, switch, kick and opening-step tables, ``buffer_tau`` and
+``code_delay``) is all or nothing: a file with part of it stops the simulation. A file with none of it
 serves the DAC path alone (the gray bench), and a column driven under it stops the
 simulation, so that no run can fall back on a made-up time constant. Slew rates and
-``buffer_tau`` must be positive and switch resistances must not be negative.
+``buffer_tau`` must be positive, and switch resistances and ``code_delay`` must not be
+negative.
 
 ================  =======  =================================================================
 name              index    meaning
@@ -154,6 +155,8 @@ name              index    meaning
 ``kick``          k        held node less the input and its pedestal, 2.5 us after closing
 ``open_step_in``  k        column level of opening-step point k, rising
 ``open_step``     k        far-end step when out_a opens at that level
+``code_delay``             t_c, s: a gate closed on the DAC sees a new code this long after
+                           dac moves (0 gives dac itself)
 ``bias_start``             t_b, s (optional)
 ``servo_start``            t_s, s (optional)
 ================  =======  =================================================================
@@ -350,20 +353,23 @@ measure/agreement.py fails on a non-finite value in either file or list, on a re
 missing or extra point, on a point whose code is not the bench's, and on a kind of point
 with other than its 20 or 2 points.
 
-Results of the model with the buffer, switch and ladder above, ``signoff sim
-build/scratch/ladder.toml agree --corner C`` (the extracted rinda_buf):
+Results of the model with the buffer, switch and ladder above, ``signoff sim`` of the
+agree bench at each corner from a scratch configuration that includes the project's (the
+extracted rinda_buf):
 
 =======  ========  ============  ================================================
-corner   err_mv    err_early_mv  worst points
+corner   err_mv    err_early_mv  early points at 1.0 us
 =======  ========  ============  ================================================
-tt       1.059     1.381         not kept
-ss_cold  0.811     0.409         not kept
-ff_hot   1.500     1.460         408 -> 1023: +1.50 mV; 1023 -> 87 at 1.0 us:
-                                 +1.46 mV (0 -> 957 at 1.0 us: +0.67 mV)
+tt       1.308     1.282         0 -> 957: +0.60 mV; 1023 -> 87: +1.28 mV
+ss_cold  0.958     0.952         0 -> 957: +0.35 mV; 1023 -> 87: -0.95 mV
+ff_hot   1.895     1.499         0 -> 957: +1.12 mV; 1023 -> 87: +1.50 mV
 =======  ========  ============  ================================================
 
-The run folder of one corner is emptied by the next, so the point lines were kept for
-ff_hot only. Before the ladder, with one fitted slew and time constant for the column,
+These are runs of the present netlists with the model's code delay (6.5 / 7.9 / 5.4 ns at
+tt / ss_cold / ff_hot). Without it, in the closing CI run of 4a4f78d, the early points
+read +0.81 / +0.58 mV (tt), +0.59 / -2.21 mV (ss_cold) and +1.29 / +0.96 mV (ff_hot), and
+before rinda_dac's code delay err_mv was 1.059 / 0.811 / 1.500 mV and err_early_mv
+1.381 / 0.409 / 1.460 mV. Before the ladder, with one fitted slew and time constant for the column,
 the same bench gave the early points 1.612 (tt), 2.801 (ss_cold, schematic rinda_buf) and
 3.352 mV (ss_cold, extracted rinda_buf), and the settled points 1.1 to 2.1 mV. At ff_hot
 the settled errors follow the level (+1.1 to +1.5 mV at 3.5 to 4.2 V, -0.4 to -0.9 mV
@@ -501,6 +507,13 @@ Failures met
     the column's physics. Fix: the bench watches the charge (``column_mean``), which an
     open switch keeps to within rounding, and not the far end.
 
+14. **Early agreement lost to the DAC's code delay.** Once rinda_dac held each code line
+    back (DAC notes, Sample gate against the next code), the chain's column started later
+    than the model's, which took the code at once: model_agreement_early at ss_cold rose
+    from 0.409 to 2.207 mV on the fall 1023 -> 87 (closing CI run of 4a4f78d), met but
+    with most of its 3 mV gone. Fix: the parameter ``code_delay``, measured on the block,
+    and gates that follow the code that much later.
+
 The readers of the block runs are tested in ``measure/tests/test_model_params.py`` on
 synthetic runs: buffer outputs of known rise and fall slew (recovered within 1% at every
 level, rise and fall apart), switch drops of known resistance rising or falling with the
@@ -516,5 +529,13 @@ two falls and a column opened 48 ns into a rise, read every 50 ns from 0.1 to 5 
 largest difference is 0.37 mV against the test's 0.5 mV. The same test run against
 ngspice columns with R doubled, C doubled or the first section turned round (its
 capacitor at the near end) finds 808, 864 and 17.6 mV, so such an error in the model
-fails it. It also holds that a garbled or missing switch table or a missing
-``buffer_tau`` stops the model.
+fails it. It also holds that a garbled or missing switch table, a missing ``buffer_tau``
+or a missing or negative ``code_delay`` stops the model, and that with ``code_delay`` at
+20 ns the column is the undelayed one 20 ns later (within 1 uV) while 40 ns is not.
+
+``bench/model_params.py --buffer`` measures t_c on one code line through its level
+shifter and rinda_dac's delay stage, each stage loaded with 50 fF for its predecoder
+gates: the mean of the four edges (both lines, rise and fall) from the shifter's input at
+half VDDD to the stage's output at half VDDA. Its reader is tested on synthetic edges of
+known delay, one line late by 4 ns either way, a file without a line, swapped lines and a
+value that is not a number.

@@ -58,6 +58,8 @@ module rinda_model (
   bit  has_dynamics;
   bit  ideal_columns;
   real buffer_tau_ns;
+  // rinda_dac's code delay: a new code reaches the sampling gate this long after dac moves
+  real code_delay_ns;
   real slew_rise_in [0:MAX_POINTS-1];
   real slew_rise_v  [0:MAX_POINTS-1];   // V/ns
   int  slew_rise_points;
@@ -129,6 +131,7 @@ module rinda_model (
     has_dynamics = 1;
     ideal_columns = 1;
     buffer_tau_ns = 0.0;
+    code_delay_ns = 0.0;
     slew_rise_points = 0;
     slew_fall_points = 0;
     switch_points = 0;
@@ -172,6 +175,7 @@ module rinda_model (
     bit [MAX_POINTS-1:0] switch_in_seen;
     bit [MAX_POINTS-1:0] switch_seen;
     bit tau_seen;
+    bit delay_seen;
     bit new_level;
 
     ped_in_seen = '0; ped_seen = '0; buf_in_seen = '0; buf_seen = '0;
@@ -179,6 +183,7 @@ module rinda_model (
     rise_in_seen = '0; rise_seen = '0; fall_in_seen = '0; fall_seen = '0;
     switch_in_seen = '0; switch_seen = '0;
     tau_seen = 0;
+    delay_seen = 0;
     fd = $fopen(path, "r");
     if (fd == 0) fail(path, 0, "cannot open");
     line = 0;
@@ -190,6 +195,7 @@ module rinda_model (
       if (count == 2) begin
         if ($sscanf(field1, "%f%s", value, extra) != 1) fail(path, line, "value is not a number");
         if (name == "buffer_tau") begin buffer_tau_ns = value * 1e9; tau_seen = 1; end
+        else if (name == "code_delay") begin code_delay_ns = value * 1e9; delay_seen = 1; end
         else if (name == "bias_start") bias_start_ns = value * 1e9;
         else if (name == "servo_start") servo_start_ns = value * 1e9;
         else fail(path, line, {"unknown parameter ", name});
@@ -287,8 +293,8 @@ module rinda_model (
     // alone (gray), and a column driven under it stops the simulation.
     ideal_columns = 0;
     given = (buffer_points > 0) + tau_seen + (slew_rise_points > 0) + (slew_fall_points > 0)
-          + (switch_points > 0) + (kick_points > 0) + (open_points > 0);
-    has_dynamics = given == 7;
+          + (switch_points > 0) + (kick_points > 0) + (open_points > 0) + delay_seen;
+    has_dynamics = given == 8;
     if (given > 0) begin
       if (buffer_points == 0) fail(path, line, "buffer table missing");
       if (!tau_seen) fail(path, line, "buffer_tau missing");
@@ -297,6 +303,8 @@ module rinda_model (
       if (switch_points == 0) fail(path, line, "switch table missing");
       if (kick_points == 0) fail(path, line, "kick table missing");
       if (open_points == 0) fail(path, line, "open_step table missing");
+      if (!delay_seen) fail(path, line, "code_delay missing");
+      if (code_delay_ns < 0) fail(path, line, "code_delay must not be negative");
       if (buffer_tau_ns <= 0) fail(path, line, "buffer_tau must be positive");
       for (int k = 0; k < slew_rise_points; k++) if (slew_rise_v[k] <= 0) fail(path, line, "slew_rise must be positive");
       for (int k = 0; k < slew_fall_points; k++) if (slew_fall_v[k] <= 0) fail(path, line, "slew_fall must be positive");
@@ -710,6 +718,20 @@ module rinda_model (
 
   // sample gates
 
+  // the code as the gates see it: code_delay_ns after dac (each change kept, as a
+  // transport delay), or dac itself where the delay is 0; the gates follow it while closed
+  logic [9:0] dac_late;
+  initial begin
+    #0;
+    load();
+    if (code_delay_ns > 0) dac_late <= #(code_delay_ns) dac;
+  end
+  always @(dac) begin
+    load();
+    if (code_delay_ns > 0) dac_late <= #(code_delay_ns) dac;
+  end
+  wire [9:0] dac_seen = code_delay_ns > 0 ? dac_late : dac;
+
   for (genvar k = 0; k < 4; k++) begin : gate
     real from;      // held value after the gate's previous sample, the buffer's level
     bit  valid;
@@ -729,8 +751,8 @@ module rinda_model (
     end
 
     // an early sample leaves the held node at 0 V, far from any code
-    always @(dac or samp[k])
-      if (samp[k] === 1'b1 && !$isunknown(dac)) hold[k+1] = awake() ? dac_of_code(dac) : 0.0;
+    always @(dac_seen or samp[k])
+      if (samp[k] === 1'b1 && !$isunknown(dac_seen)) hold[k+1] = awake() ? dac_of_code(dac_seen) : 0.0;
 
     always @(negedge samp[k])
       if (!$isunknown(dac)) begin

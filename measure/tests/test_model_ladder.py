@@ -34,7 +34,7 @@ PARAMS = "\n".join(
        "kick_from 2 0.3", "kick_to 2 4.2", "kick 2 0",
        "kick_from 3 4.2", "kick_to 3 4.2", "kick 3 0",
        "open_step_in 0 0.3", "open_step 0 0", "open_step_in 1 4.2", "open_step 1 0",
-       "bias_start 0", "servo_start 0"]) + "\n"
+       "bias_start 0", "servo_start 0", "code_delay 0"]) + "\n"
 
 BENCH = """`timescale 1ns/1ps
 module ladder_bench;
@@ -195,3 +195,26 @@ def test_model_stops_on_a_garbled_switch_table(tmp_path):
     without_tau = PARAMS.replace("buffer_tau 1e-15\n", "")
     with pytest.raises(RuntimeError):
         run_model(tmp_path, without_tau)
+    without_delay = PARAMS.replace("code_delay 0\n", "")
+    with pytest.raises(RuntimeError):
+        run_model(tmp_path, without_delay)
+    with pytest.raises(RuntimeError):
+        run_model(tmp_path, PARAMS.replace("code_delay 0\n", "code_delay -1e-9\n"))
+
+
+def test_code_delay_shifts_the_column(tmp_path):
+    # with the code seen 20 ns late the column is the undelayed one 20 ns later, from the
+    # rise at 1502.5 ns (the first code is on before samp closes) up to the opening; a
+    # delay taken twice or ignored leaves a difference of tens of mV
+    t0, far0 = run_model(tmp_path)
+    t1, far1 = run_model(tmp_path, PARAMS.replace("code_delay 0\n", "code_delay 20e-9\n"))
+    assert np.allclose(t0, t1)
+    shift = int(round(20.0 / STEP_NS))
+    upto = (t1 >= 1500.0) & (t1 <= OPEN_NS)
+    late = far1[shift:][upto[shift:]]
+    early = far0[:-shift][upto[shift:]]
+    assert np.max(np.abs(late - early)) < 1e-6
+    assert np.max(np.abs(far1[upto] - far0[upto])) > 0.05
+    t2, far2 = run_model(tmp_path, PARAMS.replace("code_delay 0\n", "code_delay 40e-9\n"))
+    assert np.max(np.abs(far2[shift:][upto[shift:]] - early)) > 0.01
+

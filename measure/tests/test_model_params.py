@@ -216,3 +216,56 @@ def test_selector_errors_missing_code_fails(tmp_path):
     os.remove(tmp_path / "op40.dat")
     with pytest.raises(ParamError):
         mp.selector_errors(str(tmp_path))
+
+
+def _code_delay_file(path, rise_dq, fall_dq, rise_dqb, fall_dqb, swing=4.5, vddd=1.8):
+    """codedelay.dat with ramps of 0.1 ns: the input at CODE_RISE and CODE_FALL, dq and
+    dqb following after the delays given (dq with the input, dqb against it)."""
+    t = np.arange(0.0, mp.CODE_STOP + 0.5e-9, 0.05e-9)
+
+    def edge(at, lo, hi):
+        return lo + (hi - lo) * np.clip((t - at) / 0.1e-9, 0.0, 1.0)
+
+    c = edge(mp.CODE_RISE, 0, vddd) - edge(mp.CODE_FALL, 0, vddd)
+    dq = edge(mp.CODE_RISE + rise_dq, 0, swing) - edge(mp.CODE_FALL + fall_dq, 0, swing)
+    dqb = swing - edge(mp.CODE_RISE + rise_dqb, 0, swing) + edge(mp.CODE_FALL + fall_dqb, 0, swing)
+    with open(path, "w") as f:
+        f.write("time v(c) v(dq) v(dqb)\n")
+        for row in zip(t, c, dq, dqb):
+            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def test_code_delay_known_answer(tmp_path):
+    _code_delay_file(tmp_path / "codedelay.dat", 6e-9, 8e-9, 7e-9, 9e-9)
+    assert mp.code_delay_params(str(tmp_path)) == pytest.approx(7.5e-9, abs=0.02e-9)
+    # one line's edges late by 4 ns move the mean by 2 ns, whichever line it is
+    _code_delay_file(tmp_path / "codedelay.dat", 10e-9, 12e-9, 7e-9, 9e-9)
+    assert mp.code_delay_params(str(tmp_path)) == pytest.approx(9.5e-9, abs=0.02e-9)
+    _code_delay_file(tmp_path / "codedelay.dat", 6e-9, 8e-9, 11e-9, 13e-9)
+    assert mp.code_delay_params(str(tmp_path)) == pytest.approx(9.5e-9, abs=0.02e-9)
+
+
+def test_code_delay_missing_flat_or_garbled_fails(tmp_path):
+    with pytest.raises(ParamError):
+        mp.code_delay_params(str(tmp_path))
+    _code_delay_file(tmp_path / "codedelay.dat", 6e-9, 8e-9, 7e-9, 9e-9, swing=0.5)
+    with pytest.raises(ParamError):
+        mp.code_delay_params(str(tmp_path))
+    # a file without the dqb column
+    _code_delay_file(tmp_path / "codedelay.dat", 6e-9, 8e-9, 7e-9, 9e-9)
+    text = (tmp_path / "codedelay.dat").read_text().replace("v(dqb)", "v(x)")
+    (tmp_path / "codedelay.dat").write_text(text)
+    with pytest.raises(ParamError):
+        mp.code_delay_params(str(tmp_path))
+    # dq and dqb swapped: dq opposes the input, so its rise after the input's rise is missing
+    _code_delay_file(tmp_path / "codedelay.dat", 6e-9, 8e-9, 7e-9, 9e-9)
+    text = (tmp_path / "codedelay.dat").read_text().replace("v(dq) v(dqb)", "v(dqb) v(dq)")
+    (tmp_path / "codedelay.dat").write_text(text)
+    with pytest.raises(ParamError):
+        mp.code_delay_params(str(tmp_path))
+    _code_delay_file(tmp_path / "codedelay.dat", 6e-9, 8e-9, 7e-9, 9e-9)
+    lines = (tmp_path / "codedelay.dat").read_text().splitlines()
+    lines[10] = lines[10].replace(" ", " nan ", 1)
+    (tmp_path / "codedelay.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ParamError):
+        mp.code_delay_params(str(tmp_path))
