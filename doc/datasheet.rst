@@ -440,9 +440,9 @@ Each revision's figures come from its closing CI run, on a clean clone with an e
      - SIGNOFF OPEN on the models configuration (hold_kick 1.731 mV, float_step
        1.274 mV), 36 minutes. Drive 2.95 mV (ff_hot), model agreement 1.50 mV (ff_hot),
        DAC residue 0.114 mV (ss, 105 C), sequencer setup slack 6.232 ns.
-   * - 4a4f78d
+   * - d1b7a50
      - samp held to 4 ns in the sequencer's SDC and a code delay in the DAC, so the sample
-       gate is fully open before the next code moves the DAC's output; clock high time
-       given as 24 to 26 ns; rejection at the end codes stated for one buffer on the bias
-       lines; supply order.
+       gate is fully open before the next code moves the DAC's output; the model follows
+       the code delay; clock high time given as 24 to 26 ns; rejection at the end codes
+       stated for one buffer on the bias lines; supply order.
      - See the tables above.

@@ -284,7 +284,11 @@ load.
 The closing CI run of commit 4a4f78d took 37 minutes and 266.3 CPU-minutes over 571 runs.
 The race bench added 2.5 CPU-minutes and its planted fault 2.3 (faults phase 143 s). The
 gray bench rose from 61.7 to 73.9 CPU-minutes with the 20 code-delay stages in the DAC's
-operating points, and the slice ran 923 to 961 s a corner.
+operating points, and the slice ran 923 to 961 s a corner. The closing run of d1b7a50,
+which adds only the model's short code-delay run to the agreement and logic benches, took
+41 minutes and 280.7 CPU-minutes over 577 runs (faults phase 217 s, gray 70.1, agree 29.4
+against 24.8, and the unchanged end-code chain 29.8 against 24.2), so the difference is
+mostly the machine's load.
 
 Design failures
 ---------------

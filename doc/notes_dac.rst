@@ -644,5 +644,10 @@ Open points
 - hold_droop is met at ff_hot, 105 C by 0.025 mV only, where the hold node's leakage pulls
   code 1023 down.
 - The bias change lowered psrr_db at ff_hot from 60.4 to 58.2 dB through the buffer.
-- The dacstep pedestal at ff, 105 C, VDDA 4.5 V read -1.43 mV at code 768 against 1.5 mV
-  (Crossings of the ranges); with the converged bench it reads 1.121 mV.
+- The dacstep pedestal at ff, 105 C, VDDA 4.5 V reads 1.13 mV against 1.5 mV (Crossings of
+  the ranges).
+- The code delay starts each column's slew later: the slice's drive at ff_hot rose from
+  2.95 to 3.48 mV on line 2, column 2 (a rise to code 1023 on a moving buffer, within 10 mV
+  19 ns later), in hand runs of the slice at ff_hot with and without the delay.
+- dac_residue is read where the dacstep bench moves samp and the code lines together; at the
+  SDC's worst the window is shorter (signoff/pending, dac_window_skew).
