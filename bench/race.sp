@@ -1,12 +1,5 @@
-RINDA race bench: the sample gate's opening behind the dac lines against the next code
-* Code 512 is held on hold1 for a 75 ns slot, and the next code (1023, then 0 in a second
-* slot) is set on the falling edge after samp's opening, as the schedule does. The edges
-* come at their worst within what the shipped SDC and the datasheet allow: samp's opening
-* smax after its rising edge, the clock's high time at its shortest, thigh, and the dac
-* lines dmin after the falling edge (measure/tests/test_race_timing.py holds the three to
-* flow/rinda_seq.sdc and the datasheet's operating conditions). Every line passes through
-* its own sky130_fd_sc_hd__buf_2 and shifter, so their cell delays match. The far end is
-* read 2.5 us after its output switch closes.
+RINDA race bench: the sample gate's opening against the next code
+* worst edges the SDC and the datasheet allow (measure/tests/test_race_timing.py)
 .param smax=4n thigh=24n dmin=0n
 
 .include $ROOT/bench/panel.spice
@@ -30,8 +23,8 @@ Xls_bias on_l vddd vdda 0 bias_en bias_enb rinda_ls
 Xls_buf on_l vddd vdda 0 buf_en buf_enb rinda_ls
 Xls_ref on_l vddd vdda 0 ref_en ref_enb rinda_ls
 
-* code bits: 512 at the operating point, 1023 after the rising edge at 400 ns, 512 from
-* 2875 ns, 0 after the rising edge at 3250 ns
+* code bits, each through its own buf_2 and shifter: 512, then 1023 after the rising edge
+* at 400 ns, 512 from 2875 ns, 0 after the rising edge at 3250 ns
 Vc0 c0_s 0 PWL(0 0 {400n+thigh+dmin} 0 {400.1n+thigh+dmin} {vddd} 2875n {vddd} 2875.1n 0)
 Rc0 c0_s c0_a 100
 Xbc0 c0_a 0 0 vdrv vdrv dac0 sky130_fd_sc_hd__buf_2
@@ -73,17 +66,15 @@ Rc9 c9_s c9_a 100
 Xbc9 c9_a 0 0 vdrv vdrv dac9 sky130_fd_sc_hd__buf_2
 Xls9 dac9 vddd vdda 0 d9 db9 rinda_ls
 
-* samp1 closed at the operating point (hold1 starts at code 512) and open from 25 ns;
-* slots from 325 ns and 3175 ns (falling edges), opening smax after the rising edges at
-* 400 ns and 3250 ns
+* samp1: closed at the operating point, slots at 325 ns and 3175 ns, open smax after the
+* rising edges at 400 ns and 3250 ns
 Vsp sp_s 0 PWL(0 {vddd} 25n {vddd} 25.1n 0 325n 0 325.1n {vddd} {400n+smax} {vddd} {400.1n+smax} 0
 + 3175n 0 3175.1n {vddd} {3250n+smax} {vddd} {3250.1n+smax} 0)
 Rsp sp_s sp_a 100
 Xbsp sp_a 0 0 vdrv vdrv samp1 sky130_fd_sc_hd__buf_2
 Xlssp samp1 vddd vdda 0 samp1_h samp1_hb rinda_ls
 
-* out_a closed at the operating point, again from slot 1 to 0.5 T before slot 2; out_b
-* closed at the operating point and again from slot 2 (both columns start at code 512)
+* out_a and out_b: closed at the operating point, then from their slots
 Vsa sa_s 0 PWL(0 {vddd} 25n {vddd} 25.1n 0 325n 0 325.1n {vddd} 3150n {vddd} 3150.1n 0)
 Rsa sa_s sa_a 100
 Xbsa sa_a 0 0 vdrv vdrv outa1 sky130_fd_sc_hd__buf_2
@@ -118,9 +109,9 @@ tran 0.5n 5700n 0 1n
 
 let hd = @vddd[dc]/2
 let ha = @vdda[dc]/2
-* slot 1, next code 1023: samp's opening at the pin, the fine gate's two devices off, the
-* code at the pin and dac_out leaving a band of 20 mV about its level there, either way (the
-* code's first swing; the fine gate's own kick on dac_out stays inside the band)
+* slot 1, next code 1023
+* The code's arrival is dac_out leaving a 20 mV band either way, wider than the fine gate's
+* own kick on dac_out.
 meas tran t_sp1 when v(samp1)=$&hd fall=2
 meas tran t_fn1 when v(xsh1.gfn)=$&ha fall=2
 meas tran t_fp1 when v(xsh1.gfp)=$&ha rise=2
@@ -132,7 +123,7 @@ meas tran t_c1 when v(dac0)=$&hd rise=1
 meas tran v01 find v(dac_out) at=$&t_c1
 let vu1 = v01 + 20e-3
 let vd1 = v01 - 20e-3
-* either crossing may be missing (the bench lists both in may_fail); the earlier counts
+* one crossing may be missing (may_fail)
 let t_u1 = -1
 let t_d1 = -1
 meas tran t_u1 when v(dac_out)=$&vu1 rise=1 td=$&t_c1
@@ -155,7 +146,7 @@ meas tran t_c2 when v(dac9)=$&hd fall=1
 meas tran v02 find v(dac_out) at=$&t_c2
 let vu2 = v02 + 20e-3
 let vd2 = v02 - 20e-3
-* either crossing may be missing (the bench lists both in may_fail); the earlier counts
+* one crossing may be missing (may_fail)
 let t_u2 = -1
 let t_d2 = -1
 meas tran t_u2 when v(dac_out)=$&vu2 rise=1 td=$&t_c2
@@ -167,14 +158,13 @@ end
 meas tran far2 find v(farb) at=5675n
 meas tran h2 find v(hold1) at=5675n
 
-* far ends and held node against code 512 (2.25 V)
+* far ends 2.5 us after each switch closes, against 2.25 V
 let err_rise = 1e3*(far1 - 2.25)
 let err_fall = 1e3*(far2 - 2.25)
 let hold_rise = 1e3*(h1 - 2.25)
 let hold_fall = 1e3*(h2 - 2.25)
 let race = max(abs(err_rise), abs(err_fall))
-* fine gate off (the later of its two devices) after samp's opening at the pin, dac_out
-* moving after the code at the pin, and the time from the first to the second
+* timing, fine gate off at its later device
 let off1 = max(t_fn1, t_fp1)
 let off2 = max(t_fn2, t_fp2)
 let fine1 = 1e9*(off1 - t_sp1)
@@ -184,11 +174,11 @@ let move2 = 1e9*(t_m2 - t_c2)
 let margin1 = 1e9*(t_m1 - off1)
 let margin2 = 1e9*(t_m2 - off2)
 let margin = min(margin1, margin2)
-* the turn-off order: the earlier fine device after the later main device
+* fine gate after main gate
 let order1 = 1e9*(min(t_fn1, t_fp1) - max(t_mn1, t_mp1))
 let order2 = 1e9*(min(t_fn2, t_fp2) - max(t_mn2, t_mp2))
 let order = min(order1, order2)
-* each main-gate dummy after its own device
+* main dummies after their devices
 let dorder1 = 1e9*min(t_dn1 - t_mn1, t_dp1 - t_mp1)
 let dorder2 = 1e9*min(t_dn2 - t_mn2, t_dp2 - t_mp2)
 let dorder = min(dorder1, dorder2)
@@ -199,7 +189,7 @@ echo "race_hold_rise_mv = $&hold_rise"
 echo "race_hold_fall_mv = $&hold_fall"
 echo "fine_off_rise_ns = $&fine1"
 echo "fine_off_fall_ns = $&fine2"
-* no code figures when dac_out never left the band in a slot, so the margin row fails
+* no margin figure without an arrival in both slots
 if t_m1 > 0 & t_m2 > 0
   echo "code_move_rise_ns = $&move1"
   echo "code_move_fall_ns = $&move2"

@@ -20,8 +20,10 @@ tt, high passives  ``--corner tt_rhigh``               passives against transist
 
 A row's own ``at`` still applies to the names that the command does not set. So lsdelay and
 shped also run at VDDA 4.5 and 5.5 V where only the temperature is set, dacstep at -40
-and 105 C where only VDDA is set, and race at 105 C in every case (its slow, cold, 5.5 V
-column is slow, hot, 5.5 V). The command is ``signoff sim bench/crossings.toml BENCH``
+and 105 C where only VDDA is set, and race at -40 and 105 C wherever the temperature is
+not set. The race figures below were run at 105 C alone (so its slow, cold, 5.5 V column is
+slow, hot, 5.5 V); its runs at -40 C are in the DAC notes (Sample gate against the next
+code), the worst 2.76 ns of margin at ss_cold. The command is ``signoff sim bench/crossings.toml BENCH``
 with the options above.
 
 Results

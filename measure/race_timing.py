@@ -1,12 +1,4 @@
-"""The edges of the race bench from the sequencer's SDC and the datasheet.
-
-samp opens on a rising edge and the next code follows on the falling edge after it. The
-worst the shipped constraints allow is samp's opening as late as its largest output delay
-lets it reach the pin (smax after its edge), the dac lines as early as their smallest
-output delay lets them (dmin after theirs), and the clock's high time at the datasheet's
-minimum (thigh). bench/race.sp runs those three; measure/tests/test_race_timing.py holds
-its parameters to the values read here. Every reader fails on a missing or garbled input.
-"""
+"""Edges of the race bench from the sequencer's SDC and the datasheet."""
 import re
 import shlex
 
